@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------------
+# Makefile    potter-ilcm build, main run and tests
+# ------------------------------------------------------------------------
+
+SHELL      := bash
+CONFIGS    := $(sort $(wildcard signoff/*.toml))
+CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
+RTL        := rtl/ilcm_track.sv
+RTL_TB     := rtl/tb/ilcm_track_tb.sv
+
+.PHONY: all build loop test test-rtl lint-rtl signoff pending plots clean
+
+all: build loop
+
+include measure/measure.mk
+
+# ------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------
+build: measure build/rtl/ilcm_track_tb
+
+build/rtl/ilcm_track_tb: $(RTL) $(RTL_TB)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -o $@ $(RTL) $(RTL_TB)
+
+lint-rtl:
+	verilator --lint-only -Wall $(RTL)
+
+# ------------------------------------------------------------------------
+# Main run: the closed loop at the typical corner
+# ------------------------------------------------------------------------
+loop: build
+	signoff sim signoff/ilcm.toml loop --corner tt
+	@cat spec/table.md
+
+# ------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------
+test: build test-measure test-rtl lint-rtl signoff pending
+
+test-rtl: build/rtl/ilcm_track_tb
+	vvp -n build/rtl/ilcm_track_tb
+
+signoff:
+	@for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+# ------------------------------------------------------------------------
+# Plots (gnuplot), committed under doc/plots
+# ------------------------------------------------------------------------
+plots:
+	bash doc/plots/make_plots.sh
+
+clean:
+	rm -rf build spec
