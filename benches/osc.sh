@@ -1,0 +1,469 @@
+#!/usr/bin/env bash
+# ------------------------------------------------------------------------
+# osc.sh    oscillator core over bands and DAC codes
+# ------------------------------------------------------------------------
+# The DAC is static at every point but holds 1,950 equations against the
+# core's 100, and its operating point often needs the transient fallback.
+# Its output is therefore read from one slow transient of the DAC alone,
+# and the core runs with VFB held at those values. The core's own 20 kohm
+# and 1 pF filter sets the impedance that the knob switches see, and two
+# transients of core and DAC together check the swap (dac_check_pct).
+
+set -euo pipefail
+
+: "${SIGNOFF_HEADER:?needs SIGNOFF_HEADER}"
+: "${SIGNOFF_NETLIST:?needs SIGNOFF_NETLIST}"
+: "${SIGNOFF_DIR:?needs SIGNOFF_DIR}"
+
+run_dir=$SIGNOFF_DIR
+fail() { echo "osc: $*" >&2; exit 1; }
+command -v ngspice >/dev/null || fail "ngspice not found"
+
+# ------------------------------------------------------------------------
+# Points
+# ------------------------------------------------------------------------
+# every code on bands 0 and 15, codes 0, 32 and 63 on the others
+points=()
+for code in $(seq 0 63); do points+=("0 $code"); done
+for code in $(seq 0 63); do points+=("15 $code"); done
+for band in $(seq 1 14); do
+    for code in 0 32 63; do points+=("$band $code"); done
+done
+
+# DAC stimulus: 20 ns a code, 60 ns after a band change, 60 ps edges
+step_ns=20
+band_step_ns=60
+pwl=""
+sample_lines=""
+time_ns=0
+previous_band=-1
+last_value=""
+for point in "${points[@]}"; do
+    read -r band code <<< "$point"
+    select_value="$(( 64 * band + code )).5"
+    window=$step_ns
+    [ "$band" -ne "$previous_band" ] && window=$band_step_ns
+    if [ -z "$last_value" ]; then
+        pwl="+ 0 $select_value"
+    else
+        pwl="$pwl
++ ${time_ns}n $last_value ${time_ns}.06n $select_value"
+    fi
+    time_ns=$(( time_ns + window ))
+    sample_lines="$sample_lines$band $code $(( time_ns - 1 ))n
+"
+    last_value=$select_value
+    previous_band=$band
+done
+stop_ns=$time_ns
+
+# ------------------------------------------------------------------------
+# Circuits
+# ------------------------------------------------------------------------
+bias() {
+    cat <<EOF
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.option method=trap noinit
+
+* supply and unit bias
+Vdd      vdd   0     {vdd}
+Ibn      vdd   vbn   50u
+Xbn      vbn   vbn   0     0     sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Ibp      vbp   0     50u
+Xbp      vbp   vbp   vdd   vdd   sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.6 ps=16.6
+EOF
+}
+
+core() {
+    cat <<'EOF'
+
+* core and coil
+Xosc     vdd 0 vbn outp outn ct inj vfb band3 band2 band1 band0  ilcm_osc
+Xcoil    outp outn ct                                            ilcm_coil
+
+* divider clock pair and AC-coupled buffer input, 20 fF each a side
+Cdivp    outp  0     20f
+Cdivn    outn  0     20f
+Cbufp    outp  0     20f
+Cbufn    outn  0     20f
+Cwirep   outp  0     4f
+Cwiren   outn  0     4f
+
+* injection driver holding INJ low
+Vinj     inj   0     0
+
+* Kick: 7 mA for 40 ps across the tank, about 1 V differential. A kick
+* keeps every AC-coupled node at its operating-point charge, where an .ic
+* on the drains would offset the knob nodes for 50 ns. It is the AC probe
+* of the start margin as well.
+Ikick    outn  outp  dc 0 ac 1 pulse(0 7m 10p 10p 10p 30p 1)
+EOF
+}
+
+dac() {
+    cat <<'EOF'
+
+* DAC, with every band and code bit taken from sel = 64*band + code + 0.5
+Xdac     vdd 0 vbn vbp code5 code4 code3 code2 code1 code0
++        band3 band2 band1 band0 vfb                             ilcm_dac
+.func bit(x, k) {floor(x / pow(2, k)) - 2 * floor(x / pow(2, k + 1))}
+Bband3   band3 0     v = {vdd} * bit(v(sel), 9)
+Bband2   band2 0     v = {vdd} * bit(v(sel), 8)
+Bband1   band1 0     v = {vdd} * bit(v(sel), 7)
+Bband0   band0 0     v = {vdd} * bit(v(sel), 6)
+Bcode5   code5 0     v = {vdd} * bit(v(sel), 5)
+Bcode4   code4 0     v = {vdd} * bit(v(sel), 4)
+Bcode3   code3 0     v = {vdd} * bit(v(sel), 3)
+Bcode2   code2 0     v = {vdd} * bit(v(sel), 2)
+Bcode1   code1 0     v = {vdd} * bit(v(sel), 1)
+Bcode0   code0 0     v = {vdd} * bit(v(sel), 0)
+EOF
+}
+
+{
+    echo "osc core, VFB held"
+    bias
+    core
+    echo "Vhold    vfb   0     0"
+    echo "Vband3   band3 0     0"
+    echo "Vband2   band2 0     0"
+    echo "Vband1   band1 0     0"
+    echo "Vband0   band0 0     0"
+    echo ".end"
+} > "$run_dir/core.cir"
+
+{
+    echo "osc core and DAC"
+    bias
+    core
+    dac
+    echo "Vsel     sel   0     32.5"
+    echo ".end"
+} > "$run_dir/check.cir"
+
+# ------------------------------------------------------------------------
+# DAC alone, and the control script
+# ------------------------------------------------------------------------
+{
+    echo "osc DAC output over the points"
+    bias
+    dac
+    echo "Cwvfb    vfb   0     5f"
+    echo "Vsel     sel   0     pwl("
+    echo "$pwl"
+    echo "+ )"
+    cat <<'EOF'
+
+.control
+set noaskquit
+setplot const
+let failures = 0
+set allcodes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63 )
+
+* ------------------------------------------------------------------------
+* DAC output
+* ------------------------------------------------------------------------
+let vfb0 = vector(64)
+let vfb15 = vector(64)
+let vfbc0 = vector(16)
+let vfbc32 = vector(16)
+let vfbc63 = vector(16)
+save v(vfb) v(vdd)
+EOF
+    echo "tran 1n ${stop_ns}n"
+    cat <<'EOF'
+let supply = v(vdd)[0]
+set vsup = "$&supply"
+set dacplot = "$curplot"
+EOF
+    # one sample at the end of each window
+    while read -r band code at; do
+        [ -n "$band" ] || continue
+        echo "setplot \$dacplot"
+        echo "meas tran vfbpoint find v(vfb) at=$at"
+        echo "set vfbv = \"\$&vfbpoint\""
+        echo "setplot const"
+        [ "$band" -eq 0 ] && echo "let vfb0[$code] = \$vfbv"
+        [ "$band" -eq 15 ] && echo "let vfb15[$code] = \$vfbv"
+        case $code in
+            0)  echo "let vfbc0[$band] = \$vfbv" ;;
+            32) echo "let vfbc32[$band] = \$vfbv" ;;
+            63) echo "let vfbc63[$band] = \$vfbv" ;;
+        esac
+    done <<< "$sample_lines"
+    cat <<'EOF'
+
+* ------------------------------------------------------------------------
+* Check transients with the DAC in place
+* ------------------------------------------------------------------------
+* bands 0 and 15 at code 32
+source check.cir
+save v(outp) v(outn)
+setplot const
+let fdac = vector(2)
+let checkrow = 0
+foreach sel 32.5 992.5
+  alter vsel dc = $sel
+  tran 5p 12n
+  let vdiff = v(outp)-v(outn)
+  let tfirst = 0
+  let tlast = 0
+  meas tran tfirst when vdiff=0 rise=1 td=4n
+  meas tran tlast when vdiff=0 rise=26 td=4n
+  let fghz = 0
+  if tlast gt tfirst
+    let fghz = 25/(tlast-tfirst)/1e9
+  end
+  set fv = "$&fghz"
+  setplot const
+  let fdac[checkrow] = $fv
+  let checkrow = checkrow + 1
+end
+
+* ------------------------------------------------------------------------
+* Start margin and frequency over bands and codes
+* ------------------------------------------------------------------------
+* The start margin is small signal at the operating point, before
+* oscillation. The AC current across the tank gives the net differential
+* admittance Ynet. Where its susceptance crosses zero, the pair gives
+* Gneg = gm*k/2 (gm of one pair device at the operating point, k =
+* Re v(gp)/v(outn) from the AC run), and Gloss = Re(Ynet) + Gneg holds
+* the coil, the bank and knob switches, the bias resistors and the pair's
+* own gds. The margin is Gneg/Gloss, taken at codes 0, 32 and 63.
+*
+* The frequency comes from a fresh transient for each point, 25 periods
+* counted from 4 ns.
+source core.cir
+save v(outp) v(outn) v(xosc.gp) v(ct) i(vdd)
+setplot const
+let margin = vector(48)
+let marginf = vector(48)
+let row = 0
+let fend0 = vector(64)
+let fend15 = vector(64)
+let amp0 = vector(64)
+let amp15 = vector(64)
+let fc0 = vector(16)
+let fc32 = vector(16)
+let fc63 = vector(16)
+let ampc = vector(48)
+let arow = 0
+
+let vhold = vfbc32[7]
+alter vhold dc = $&vhold
+op
+let ctdc = v(ct)
+let idd = -i(vdd)*1e3 - 0.1
+set ctv = "$&ctdc"
+set iddv = "$&idd"
+setplot const
+
+foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bv = $band
+  let vb3 = floor(bv/8)*$vsup
+  let vb2 = (floor(bv/4) - 2*floor(bv/8))*$vsup
+  let vb1 = (floor(bv/2) - 2*floor(bv/4))*$vsup
+  let vb0 = (bv - 2*floor(bv/2))*$vsup
+  alter vband3 dc = $&vb3
+  alter vband2 dc = $&vb2
+  alter vband1 dc = $&vb1
+  alter vband0 dc = $&vb0
+
+  set codes = ( 0 32 63 )
+  if $band = 0
+    set codes = ( $allcodes )
+  end
+  if $band = 15
+    set codes = ( $allcodes )
+  end
+
+  foreach code $codes
+    if $band = 0
+      let vhold = vfb0[$code]
+    else
+      if $band = 15
+        let vhold = vfb15[$code]
+      else
+        if $code = 0
+          let vhold = vfbc0[$band]
+        end
+        if $code = 32
+          let vhold = vfbc32[$band]
+        end
+        if $code = 63
+          let vhold = vfbc63[$band]
+        end
+      end
+    end
+    alter vhold dc = $&vhold
+
+    set centre = 0
+    if $code = 0
+      set centre = 1
+    end
+    if $code = 32
+      set centre = 1
+    end
+    if $code = 63
+      set centre = 1
+    end
+
+    * start margin
+    if $centre = 1
+      op
+      let gmpair = @m.xosc.xmp.msky130_fd_pr__nfet_01v8_lvt[gm]
+      set gmv = "$&gmpair"
+      ac lin 201 3e9 5e9
+      let ynet = 1/(v(outp)-v(outn))
+      let bnet = imag(ynet)
+      let gnet = real(ynet)
+      let kre = real(v(xosc.gp)/v(outn))
+      let fzero = 0
+      let gzero = 0
+      let kzero = 0
+      meas ac fzero when bnet=0
+      meas ac gzero find gnet at=fzero
+      meas ac kzero find kre at=fzero
+      let gneg = $gmv*kzero/2
+      let mval = gneg/(gzero + gneg)
+      if fzero eq 0
+        let mval = 0
+      end
+      set mv = "$&mval"
+      set fv = "$&fzero"
+      setplot const
+      let margin[row] = $mv
+      let marginf[row] = $fv
+      let row = row + 1
+    end
+
+    * frequency and amplitude
+    tran 5p 12n
+    let vdiff = v(outp)-v(outn)
+    let tfirst = 0
+    let tlast = 0
+    let vpeak = 0
+    meas tran tfirst when vdiff=0 rise=1 td=4n
+    meas tran tlast when vdiff=0 rise=26 td=4n
+    meas tran vpeak max vdiff from=4n to=12n
+    let fghz = 0
+    if tlast gt tfirst
+      let fghz = 25/(tlast-tfirst)/1e9
+    end
+    set fv = "$&fghz"
+    set av = "$&vpeak"
+    setplot const
+    if $band = 0
+      let fend0[$code] = $fv
+      let amp0[$code] = $av
+    end
+    if $band = 15
+      let fend15[$code] = $fv
+      let amp15[$code] = $av
+    end
+    if $centre = 1
+      let ampc[arow] = $av
+      let arow = arow + 1
+    end
+    if $code = 0
+      let fc0[$band] = $fv
+    end
+    if $code = 32
+      let fc32[$band] = $fv
+    end
+    if $code = 63
+      let fc63[$band] = $fv
+    end
+  end
+end
+
+* ------------------------------------------------------------------------
+* Figures
+* ------------------------------------------------------------------------
+setplot const
+
+* a point that did not oscillate or count reads 0
+let failures = failures + (vecmin(fend0) le 1) + (vecmin(fend15) le 1)
+let failures = failures + (vecmin(fc0) le 1) + (vecmin(fc32) le 1) + (vecmin(fc63) le 1)
+let failures = failures + (vecmin(fdac) le 1) + (vecmin(marginf) le 1)
+
+let lowend = vecmin(fend15)
+let lowmid = vecmin(fc63)
+let flow = (lowend + lowmid - abs(lowend - lowmid))/2
+let highend = vecmax(fend0)
+let highmid = vecmax(fc0)
+let fhigh = (highend + highmid + abs(highend - highmid))/2
+
+let upper = fc32[0,14]
+let lower = fc32[1,15]
+let steps = 100*(upper - lower)/lower
+let bankstep = vecmax(steps)
+
+let reachtop = fc0[1,15]
+let reachbottom = fc63[0,14]
+let overlap = 100*(reachtop - reachbottom)/(upper - lower)
+let bandoverlap = vecmin(overlap)
+
+let spanup = 100*(fc0 - fc32)/fc32
+let spandown = 100*(fc32 - fc63)/fc32
+let spanupmin = vecmin(spanup)
+let spandownmin = vecmin(spandown)
+let finespan = (spanupmin + spandownmin - abs(spanupmin - spandownmin))/2
+
+let step0 = 100*abs(fend0[0,62] - fend0[1,63])/fend0[1,63]
+let step15 = 100*abs(fend15[0,62] - fend15[1,63])/fend15[1,63]
+let step0max = vecmax(step0)
+let step15max = vecmax(step15)
+let codestep = (step0max + step15max + abs(step0max - step15max))/2
+
+let startmargin = vecmin(margin)
+
+let check0 = 100*abs(fdac[0] - fc32[0])/fc32[0]
+let check15 = 100*abs(fdac[1] - fc32[15])/fc32[15]
+let dacchk = (check0 + check15 + abs(check0 - check15))/2
+
+let ampmin = vecmin(ampc)
+let ampmin = (ampmin + vecmin(amp15) - abs(ampmin - vecmin(amp15)))/2
+let ampmax = vecmax(ampc)
+let ampmax = (ampmax + vecmax(amp0) + abs(ampmax - vecmax(amp0)))/2
+
+echo "figure f_low_ghz = $&flow"
+echo "figure f_high_ghz = $&fhigh"
+echo "figure bank_step_pct = $&bankstep"
+echo "figure band_overlap_pct = $&bandoverlap"
+echo "figure fine_span_pct = $&finespan"
+echo "figure code_step_pct = $&codestep"
+echo "figure start_margin = $&startmargin"
+echo "figure ct_v = $ctv"
+echo "figure core_idd_ma = $iddv"
+echo "figure amp_min_v = $&ampmin"
+echo "figure amp_max_v = $&ampmax"
+echo "figure dac_check_pct = $&dacchk"
+echo "figure sim_failures = $&failures"
+
+print fc0 fc32 fc63
+print vfbc0 vfbc32 vfbc63
+print fend0 vfb0 amp0
+print fend15 vfb15 amp15
+print margin marginf ampc
+rusage time
+.endc
+
+.end
+EOF
+} > "$run_dir/dac.cir"
+
+# ------------------------------------------------------------------------
+# Run
+# ------------------------------------------------------------------------
+log=$run_dir/osc.log
+( cd "$run_dir" && ngspice -b dac.cir ) > "$log" 2>&1 || fail "ngspice failed, see $log"
+
+figures=$(sed -n 's/^figure //p' "$log")
+for name in f_low_ghz f_high_ghz bank_step_pct band_overlap_pct fine_span_pct \
+            code_step_pct start_margin ct_v sim_failures; do
+    echo "$figures" | grep -Eq "^$name = -?[0-9]" || fail "no $name in $log"
+done
+echo "$figures"
+echo "$figures" | grep -Eq '^sim_failures = 0(\.0*)?$' || fail "a point did not oscillate, see $log"
