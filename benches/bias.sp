@@ -73,6 +73,7 @@ if ok
 else
   echo "bias: a final-value measure failed"
 end
+rusage time
 .endc
 
 .end

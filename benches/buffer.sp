@@ -171,6 +171,7 @@ if ok
 else
   echo "buffer: a measure failed, no figures"
 end
+rusage time
 .endc
 
 .end

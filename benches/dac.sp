@@ -201,5 +201,6 @@ let kn = knob * 1e9
 echo "settle_ns = $&sn"
 echo "settle_fs_ns = $&ln"
 echo "settle_knob_ns = $&kn"
+rusage time
 .endc
 .end

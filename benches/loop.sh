@@ -31,8 +31,8 @@ settle_cycles=12          # start-up, injection lock, lock-state choice
 run_cycles=32             # after the phase error is applied
 window_cycles=16          # read over the last 16
 phase_error_ps=30
-tune_stop=5e-9            # free-running core, read from 2.5 ns
-tune_from=2.5e-9
+tune_stop=12e-9           # free-running core, read from 6 ns
+tune_from=6e-9
 
 fail() { echo "loop: $*" >&2; exit 1; }
 
@@ -46,7 +46,7 @@ command -v iverilog >/dev/null || fail "iverilog not found"
 blocks=$run_dir/blocks.spice
 cp "$SIGNOFF_NETLIST" "$blocks"
 for block in ${LOOP_BEHAV:-}; do
-    model=$root/benches/behav/$block.spice
+    model=${LOOP_BEHAV_DIR:-$root/benches/behav}/$block.spice
     [ -f "$model" ] || fail "no bring-up model $model"
     awk -v name="ilcm_$block" '
         tolower($1) == ".subckt" && tolower($2) == name { skip = 1 }
@@ -73,6 +73,8 @@ deck_head() {
 .include $blocks
 .include $root/circuits/ilcm_top.spice
 .option method=trap
+.option klu
+.option reltol=5e-4 chgtol=1e-16
 .option interp=0
 
 Vdd     vdda  0  {vdd}
@@ -120,26 +122,30 @@ code_sources() {
 tune_count=0
 declare -A tuned
 
-# tune BAND CODE: free-running frequency in Hz into $freq, injection off
+# tune BAND CODE [INJEN REF_PERIOD STOP FROM]: core frequency in Hz into
+# $freq, by default free-running with the injection off
 tune() {
-    local band=$1 code=$2 key="$1/$2" name
+    local band=$1 code=$2 injen=${3:-0} ref_period=${4:-$period}
+    local stop=${5:-$tune_stop} from=${6:-$tune_from}
+    local key="$1/$2/$injen" name
     if [ -n "${tuned[$key]:-}" ]; then
         freq=${tuned[$key]}
         return
     fi
     tune_count=$((tune_count + 1))
-    name=$run_dir/tune_b${band}_c${code}
+    name=$run_dir/tune_b${band}_c${code}_i${injen}
     {
-        deck_head "$band" "$code" 0
+        deck_head "$band" "$code" "$injen"
         code_sources "$code"
-        echo "Vref    refsrc 0  pulse(0 {vdd} 0.25n 75p 75p {$period/2-75p} $period)"
+        echo "Vref    refsrc 0  pulse(0 {vdd} 0.25n 75p 75p {$ref_period/2-75p} $ref_period)"
         cat <<EOF
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save v(xtop.outp) v(xtop.outn)
-tran 5p $tune_stop 0 5p
+tran 5p $stop 0 5p
+rusage time
 wrdata $name.txt v(xtop.outp) v(xtop.outn)
 .endc
 .end
@@ -148,65 +154,70 @@ EOF
     ngspice -b "$name.sp" > "$name.log" 2>&1 || fail "tuning run failed, see $name.log"
     local value
     value=$("$measure" freq --wave "$name.txt" --pos "v(xtop.outp)" --neg "v(xtop.outn)" \
-            --from "$tune_from" --to "$tune_stop" | awk '$1 == "freq_hz" { print $3 }') \
+            --from "$from" --to "$stop" | awk '$1 == "freq_hz" { print $3 }') \
         || fail "no frequency from $name.txt"
     [ -n "$value" ] || fail "no frequency from $name.txt"
     tuned[$key]=$value
     freq=$value
 }
 
-# band search at code 32: BAND up lowers the frequency
+# band from code 32, then the code from the band's own slope. BAND up lowers
+# the frequency by about 1.1% a band, CODE up by about 0.033% a code.
+error_of() { awk -v f="$1" -v t="$target" 'BEGIN { printf "%.6e", (f - t) / t }'; }
 band=8
-step=4
-for _ in 1 2 3 4; do
+for _ in 1 2 3; do
     tune "$band" 32
-    f=$freq
-    if awk -v f="$f" -v t="$target" 'BEGIN { exit !(f > t) }'; then
-        band=$((band + step))
-    else
-        band=$((band - step))
-    fi
-    [ $band -lt 0 ] && band=0
-    [ $band -gt 15 ] && band=15
-    step=$(( step > 1 ? step / 2 : 1 ))
+    next=$(awk -v e="$(error_of "$freq")" -v b="$band" 'BEGIN {
+        n = b + int(e / 0.011 + (e < 0 ? -0.5 : 0.5)); if (n < 0) n = 0; if (n > 15) n = 15; print n }')
+    [ "$next" -eq "$band" ] && break
+    band=$next
 done
-best_band=$band
-best_error=1
-for candidate in $((band - 1)) $band $((band + 1)); do
-    [ $candidate -lt 0 ] || [ $candidate -gt 15 ] && continue
-    tune "$candidate" 32
-    f=$freq
-    error=$(awk -v f="$f" -v t="$target" 'BEGIN { e = (f - t) / t; print (e < 0 ? -e : e) }')
+tune "$band" 32
+f32=$freq
+code=$(awk -v e="$(error_of "$f32")" 'BEGIN {
+    c = 32 + int(e / 0.00033 + (e < 0 ? -0.5 : 0.5)); if (c < 0) c = 0; if (c > 63) c = 63; print c }')
+for _ in 1 2; do
+    [ "$code" -eq 32 ] && break
+    tune "$band" "$code"
+    next=$(awk -v f="$freq" -v g="$f32" -v t="$target" -v c="$code" 'BEGIN {
+        slope = (f - g) / (c - 32); if (slope == 0) { print c; exit }
+        n = c + int((t - f) / slope + ((t - f) / slope < 0 ? -0.5 : 0.5))
+        if (n < 0) n = 0; if (n > 63) n = 63; print n }')
+    [ "$next" -eq "$code" ] && break
+    code=$next
+done
+best_code=32
+best_error=$(error_of "$f32" | awk '{ print ($1 < 0 ? -$1 : $1) }')
+for key in "${!tuned[@]}"; do
+    IFS=/ read -r key_band key_code key_injen <<< "$key"
+    [ "$key_band" -eq "$band" ] && [ "$key_injen" -eq 0 ] || continue
+    error=$(error_of "${tuned[$key]}" | awk '{ print ($1 < 0 ? -$1 : $1) }')
     if awk -v e="$error" -v b="$best_error" 'BEGIN { exit !(e < b) }'; then
         best_error=$error
-        best_band=$candidate
-    fi
-done
-band=$best_band
-
-# code from the band's three points, then the nearest neighbour
-tune "$band" 0; f0=$freq
-tune "$band" 32; f32=$freq
-tune "$band" 63; f63=$freq
-code=$(awk -v t="$target" -v a="$f0" -v b="$f32" -v c="$f63" 'BEGIN {
-    if ((a - t) * (b - t) <= 0) x = 0 + 32 * (a - t) / (a - b);
-    else x = 32 + 31 * (b - t) / (b - c);
-    x = int(x + 0.5); if (x < 0) x = 0; if (x > 63) x = 63; print x }')
-best_code=$code
-best_error=1
-for candidate in $((code - 1)) $code $((code + 1)); do
-    [ $candidate -lt 0 ] || [ $candidate -gt 63 ] && continue
-    tune "$band" "$candidate"
-    f=$freq
-    error=$(awk -v f="$f" -v t="$target" 'BEGIN { e = (f - t) / t; print (e < 0 ? -e : e) }')
-    if awk -v e="$error" -v b="$best_error" 'BEGIN { exit !(e < b) }'; then
-        best_error=$error
-        best_code=$candidate
+        best_code=$key_code
     fi
 done
 code=$best_code
 tune "$band" "$code"
 f_free=$freq
+
+# Pull of the injection. The pulse's kick has a part that does not depend on
+# the tank phase (the amplitude dip and its recovery), which moves the core
+# even when locked. With the reference 1.93% off, the injection phase steps
+# by 0.31 of a half period each cycle, so the phase-dependent part averages
+# out over 12 cycles and the rest is that pull. The code is then moved so
+# that the pulled frequency, not the free one, sits at 16 fref.
+pull_period=$(awk -v p="$period" 'BEGIN { printf "%.6e", p / 1.0193 }')
+pull_stop=$(awk -v p="$pull_period" 'BEGIN { printf "%.4e", 2e-9 + 13 * p }')
+pull_from=$(awk -v p="$pull_period" 'BEGIN { printf "%.4e", 2e-9 + p }')
+tune "$band" "$code" 1 "$pull_period" "$pull_stop" "$pull_from"
+f_pulled=$freq
+code_slope=$(awk -v a="${tuned[$band/32/0]}" -v b="${tuned[$band/0/0]:-}" -v c="${tuned[$band/63/0]:-}" -v k="$code" -v f="$f_free" 'BEGIN {
+    slope = -0.00036 * f
+    if (k != 32) slope = (f - a) / (k - 32)
+    print slope }')
+code=$(awk -v c="$code" -v f="$f_pulled" -v t="$target" -v s="$code_slope" 'BEGIN {
+    n = c + int((t - f) / s + ((t - f) / s < 0 ? -0.5 : 0.5)); if (n < 0) n = 0; if (n > 63) n = 63; print n }')
 
 # ------------------------------------------------------------------------
 # Loop run
@@ -246,6 +257,7 @@ set wr_vecnames
 save v(lanep) v(lanen) v(ref) i(vdd) v(xtop.outp) v(xtop.outn) v(xtop.ct) v(xtop.inj)
 + v(xtop.cks) v(xtop.d16i) v(xtop.vfb) v(bbi) v(hold) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran $step_time $stop_time 0 $step_time
+rusage time
 wrdata $run_dir/loop.txt v(lanep) v(lanen) v(ref) i(vdd) v(xtop.outp) v(xtop.outn)
 + v(xtop.ct) v(xtop.inj) v(xtop.cks) v(xtop.d16i) v(xtop.vfb) v(bbi) v(hold)
 + v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
@@ -276,4 +288,6 @@ echo "band = $band"
 echo "code_start = $code"
 awk -v f="$f_free" -v t="$target" 'BEGIN { printf "free_error_pct = %.4f\n", 100 * (f - t) / t }'
 echo "tuning_runs = $tune_count"
+awk -v f="$f_pulled" -v g="$f_free" 'BEGIN { printf "pull_pct = %.4f\n", 100 * (f - g) / g }'
+
 awk '$1 == "half_periods" { print "lock_state_half_periods = " $2 }' "$run_dir/loop_events.txt"

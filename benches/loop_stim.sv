@@ -39,7 +39,11 @@ module ilcm_loop_stim (
         .code      (code)
     );
 
-    assign out_bits = {ref_clock, hold, code};
+    // The preset drives CODE while the filter is held, so the operating point
+    // and the DAC's slow full-scale settling start at the preset code.
+    wire [5:0] code_out = hold ? 6'd`CODE_INIT : code;
+
+    assign out_bits = {ref_clock, hold, code_out};
 
     // ------------------------------------------------------------------------
     // D16I against CKS

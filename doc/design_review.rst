@@ -48,10 +48,12 @@ following table.
      - The gate pulse stays 110 to 130 ps wide, and the switch threshold
        against CT with the pulse edges makes the conduction window near a
        quarter period.
-     - ``benches/inj.sp`` prints the pulse width. The loop run shows the
-       correction of the 30 ps phase error. The injection transfer bench
-       (kick, beta, lock range, dip) belongs to the model bench, not built
-       yet.
+     - ``benches/inj.sp`` prints the pulse width, 119 to 122 ps at tt, ss
+       and ff. A first cut of 142 ps pulled the core 0.25% without lock in
+       the loop run (``doc/notes/loop-swaps.md``). Private injection runs
+       on the core gave beta 0.36 at tt but only 0.07 at ss, so the case
+       still holds at ss. The injection transfer bench (kick, beta, lock
+       range, dip) belongs to the model bench, not built yet.
    * - DR3
      - Band search leaves up to 1% of error, outside the lock range, and the
        bang-bang loop cannot pull in a slipping core.

@@ -42,7 +42,7 @@ module ilcm_track #(
     logic                           frame_end;
 
     assign votes_next = votes + (bbi_sync ? COUNT_BITS'(1) : -COUNT_BITS'(1));
-    assign frame_end  = (phase == FRAME - 1);
+    assign frame_end  = (phase == ($clog2(FRAME))'(FRAME - 1));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

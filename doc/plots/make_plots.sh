@@ -2,18 +2,31 @@
 # ------------------------------------------------------------------------
 # make_plots.sh    tuning curves and lock transient, gnuplot
 # ------------------------------------------------------------------------
-# Reads the typical-corner runs left by `make` (loop) and by the oscillator
-# bench, and writes the committed PNG files beside this script.
+# Reads the typical-corner runs of the loop and oscillator benches left by
+# `signoff run` (or the folder given), and writes the PNG files beside it.
 
 set -euo pipefail
 root=$(cd "$(dirname "$0")/../.." && pwd)
 out=$root/doc/plots
 command -v gnuplot > /dev/null || { echo "plots: gnuplot is not installed" >&2; exit 1; }
 
-loop_dir=$root/build/signoff/ilcm.sim.loop/spec/loop/tt
-osc_dir=$root/build/signoff/ilcm.sim.osc/spec/osc/tt
-[ -s "$loop_dir/phase.csv" ] || { echo "plots: run 'make loop' first" >&2; exit 1; }
-[ -s "$osc_dir/tuning.csv" ] || { echo "plots: run 'signoff sim signoff/ilcm.toml osc --corner tt' first" >&2; exit 1; }
+runs=${1:-$root/build/signoff/ilcm}
+loop_dir=$runs/spec/loop/tt
+osc_dir=$runs/spec/osc/tt
+[ -s "$loop_dir/phase.csv" ] || { echo "plots: no loop run at tt in $runs (make test runs it)" >&2; exit 1; }
+[ -s "$osc_dir/osc.log" ] || { echo "plots: no oscillator run at tt in $runs (make test runs it)" >&2; exit 1; }
+
+# band,code,freq_ghz from the tables that benches/osc.sh prints: every band
+# at codes 0, 32 and 63, and every code on bands 0 and 15
+tuning=$(mktemp)
+awk '
+    $1 == "Index" { table = $2; next }
+    $1 ~ /^[0-9]+$/ && NF >= 4 {
+        if (table == "fc0")     { print $1 ",0," $2; print $1 ",32," $3; print $1 ",63," $4 }
+        if (table == "fend0")   print "0," $1 "," $2
+        if (table == "fend15")  print "15," $1 "," $2
+    }' "$osc_dir/osc.log" | sort -t, -k1,1n -k2,2n -u > "$tuning"
+[ -s "$tuning" ] || { echo "plots: no tuning tables in $osc_dir/osc.log" >&2; exit 1; }
 
 # ------------------------------------------------------------------------
 # Lock transient
@@ -43,7 +56,8 @@ set xlabel "CODE"
 set ylabel "frequency (GHz)"
 set grid
 set key outside right font ",8"
-plot for [band=0:15] "$osc_dir/tuning.csv" using (\$1 == band ? \$2 : 1/0):3 \
-     every ::1 with linespoints pt 7 ps 0.4 title sprintf("band %d", band)
+plot for [band=0:15] "$tuning" using (\$1 == band ? \$2 : 1/0):3 \
+     with linespoints pt 7 ps 0.4 title sprintf("band %d", band)
 PLOT
+rm -f "$tuning"
 echo "plots: wrote $out/lock_transient.png and $out/tuning_curves.png"
