@@ -155,9 +155,12 @@ concerns a part that is still listed as not built.
      - Serious
      - A fixed-seed mismatch run of the detector offset, and a CKS delay
        trim if sizing cannot hold the offset within about 3 ps.
-     - Still open and listed. The sampler's own offset under mismatch is
-       measured by ``benches/samp.sp``. The replica path's mismatch needs
-       the detector-offset bench of the model.
+     - Still open and listed. With 20 fixed-seed mismatch samples at tt,
+       the sampler's decision offset has a sigma of 0.77 ps
+       (``benches/samp.sp``) and the CKS0 offset of the pulse generator a
+       sigma of 1.9 ps (``benches/inj.sp``), so the 2 ps budget is spent
+       before the divider replica is counted. The replica path's mismatch
+       needs the detector-offset bench of the model.
    * - R4
      - The random-jitter estimate counted only the oscillator, while the
        receiver, delay, NAND and driver set the injection instant and
