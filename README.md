@@ -68,7 +68,7 @@ the model, the logic and the flow are not measured yet and stand in
 | duty | 47 to 53% | 49.16 to 50.96% | ss, sample 12 | buffer bench, 20 mismatch samples a corner | schematic | met |
 | buffer_swing | ≥ 300 mV | 526 mV | ff | buffer bench | schematic | met |
 | lock_typical | locked | locked (42 ppm, phase within 2.64 ps over the last 16 cycles) | tt | loop bench, `signoff sim signoff/ilcm.toml loop --corner tt` | schematic | met |
-| lock_corners | locked | locked at tt; ss run in CI; ff not measured (operating point) | ff | loop bench | schematic | pending |
+| lock_corners | locked | locked at tt; ss slips (2054 ppm); ff not measured (operating point) | ss, ff | loop bench | schematic | pending |
 | spur | ≤ −40 dBc | −29.1 dBc | tt | loop bench, last 16 cycles | schematic | pending |
 | dj | ≤ 3 ps | 13.1 ps | tt | loop bench, noiseless, last 16 cycles | schematic | pending |
 | power (analog blocks only) | ≤ 20 mW whole IP | 14.2 mW | tt | loop bench, VDD times mean supply current | schematic | pending (logic power not measured) |

@@ -104,3 +104,23 @@ injection on and the reference 1.93% off so that the phase-dependent kick
 averages out over 12 cycles, and moves the starting code by the pull. The
 model bench will give the resting codes from the measured injection
 transfer.
+
+## 8. Corners
+
+### Cause
+
+At tt the whole transistor deck locks (`signoff sim signoff/ilcm.toml loop
+--corner tt`: 42 ppm, phase within 2.64 ps over the last 16 cycles). At ss
+it slips, 2054 ppm off over the last 16 cycles, with the pull measured at
+0.12%; the core's own injection runs give beta of only 0.07 at ss. At ff
+the operating point of the whole deck, with ilcm_dac, does not converge by
+gmin or source stepping, and the transient operating point had not ended
+after 27 minutes.
+
+### Fix
+
+None yet. Both stand in `signoff/pending` under lock_corners. The ss case
+needs a stronger injection at the slow corner. INJ spends about 81 ps above
+1.5 V at tt, and about 56 ps at ss in an earlier netlist of the pulse
+generator. The ff case needs a nodeset or a DAC whose operating point
+converges.
