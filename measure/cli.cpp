@@ -3,21 +3,26 @@
 // ------------------------------------------------------------------------
 #include "cli.hpp"
 
+#include "am.hpp"
 #include "crossings.hpp"
 #include "duty.hpp"
 #include "error.hpp"
 #include "frequency.hpp"
+#include "inject.hpp"
 #include "lock.hpp"
+#include "phase.hpp"
 #include "power.hpp"
 #include "spur.hpp"
 #include "tie.hpp"
 #include "waveform.hpp"
 
 #include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <cstdio>
 #include <cstdlib>
 #include <fstream>
+#include <limits>
 #include <map>
 #include <set>
 #include <sstream>
@@ -26,13 +31,23 @@ namespace ilcm::measure {
 
 namespace {
 
+constexpr double pi = 3.14159265358979323846;
+
 const char* const usage =
     "usage:\n"
     "  ilcm_measure freq --wave F --pos COL [--neg COL] [--level V] --from T --to T\n"
     "  ilcm_measure duty --wave F --pos COL --neg COL --from T --to T\n"
-    "  ilcm_measure loop --wave F --pos COL --neg COL --fref HZ --t0 S --cycles N\n"
-    "                    --window N --initial-error S [--supply COL --vdd V]\n"
-    "                    [--phase-csv FILE]\n";
+    "  ilcm_measure loop --wave F --pos LANEP --neg LANEN --ref COL --ref-level V\n"
+    "                    --fref HZ --cycles N --window N --step-cycle K --step S\n"
+    "                    [--change-limit S]\n"
+    "                    [--tank-pos COL --tank-neg COL --inj COL --inj-level V\n"
+    "                     [--steepest S]]\n"
+    "                    [--code C5,C4,C3,C2,C1,C0 --code-level V]\n"
+    "                    [--supply COL --vdd V] [--phase-csv F]\n"
+    "  ilcm_measure edges --wave F --col COL --level V --from T --to T --min N\n"
+    "  ilcm_measure inject --wave F --pos OUTP --neg OUTN --inj INJ --inj-level V\n"
+    "                      [--from T] [--fout-nominal HZ] [--before T] [--skip T]\n"
+    "                      [--after T]\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -141,6 +156,25 @@ double default_level(const std::vector<double>& time, const std::vector<double>&
     return 0.5 * (low + high);
 }
 
+std::string number_text(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%.6g", value);
+    return text;
+}
+
+// Ends within a part in 1e9 of the window count as covered, because a
+// window that ends on the simulator's stop time can miss it by rounding.
+void require_cover(const Waveform& wave, double from, double to)
+{
+    const double slack = 1e-9 * std::abs(to - from);
+    if (wave.time().front() > from + slack || wave.time().back() < to - slack)
+        throw MeasureError("the waveform runs from " + number_text(wave.time().front())
+                           + " s to " + number_text(wave.time().back())
+                           + " s and does not cover the window " + number_text(from) + " s to "
+                           + number_text(to) + " s");
+}
+
 // --- Subcommands --------------------------------------------------------
 
 void run_freq(const std::vector<std::string>& arguments, std::ostream& out)
@@ -155,6 +189,7 @@ void run_freq(const std::vector<std::string>& arguments, std::ostream& out)
     const Waveform wave = Waveform::load(path);
     const std::vector<double> signal = wave.difference(positive, negative);
     try {
+        require_cover(wave, from, to);
         double level = 0.0;
         if (flags.has("level"))
             level = flags.number("level");
@@ -181,6 +216,7 @@ void run_duty(const std::vector<std::string>& arguments, std::ostream& out)
     const Waveform wave = Waveform::load(path);
     const std::vector<double> signal = wave.difference(positive, negative);
     try {
+        require_cover(wave, from, to);
         const std::vector<double> rising
             = crossings(wave.time(), signal, 0.0, Edge::rising, from, to);
         const std::vector<double> falling
@@ -191,89 +227,378 @@ void run_duty(const std::vector<std::string>& arguments, std::ostream& out)
     }
 }
 
-void run_loop(const std::vector<std::string>& arguments, std::ostream& out)
-{
-    const Flags flags(arguments, {"wave", "pos", "neg", "fref", "t0", "cycles", "window",
-                                  "initial-error", "supply", "vdd", "phase-csv"});
-    LockSettings settings;
-    settings.fref = flags.positive("fref");
-    settings.t0 = flags.number("t0");
-    settings.cycles = flags.count("cycles");
-    settings.window = flags.count("window");
-    settings.initial_error = flags.positive("initial-error");
-    if (settings.window < 2 || settings.window > settings.cycles)
-        throw UsageError("--window must lie between 2 and --cycles");
+// --- Loop ---------------------------------------------------------------
 
-    const std::string path = flags.text("wave");
-    const std::string positive = flags.text("pos");
-    const std::string negative = flags.text("neg");
-    const std::string supply = flags.optional_text("supply");
-    const std::string csv = flags.optional_text("phase-csv");
+struct LoopInput {
+    std::string path;
+    std::string positive;
+    std::string negative;
+    std::string reference;
+    double      reference_level;
+    int         cycles;
+    std::string tank_positive;
+    std::string tank_negative;
+    std::string injection;
+    double      injection_level;
+    std::vector<std::string> code;
+    double      code_level;
+    std::string supply;
+    double      vdd;
+    std::string csv;
+};
+
+std::vector<std::string> split_list(const std::string& text)
+{
+    std::vector<std::string> items;
+    std::stringstream stream(text);
+    std::string item;
+    while (std::getline(stream, item, ','))
+        items.push_back(item);
+    return items;
+}
+
+LoopInput loop_input(const Flags& flags, LockSettings& settings)
+{
+    LoopInput input;
+    input.path = flags.text("wave");
+    input.positive = flags.text("pos");
+    input.negative = flags.text("neg");
+    input.reference = flags.text("ref");
+    input.reference_level = flags.number("ref-level");
+    settings.fref = flags.positive("fref");
+    input.cycles = flags.count("cycles");
+    settings.window = flags.count("window");
+    settings.step_cycle = flags.count("step-cycle");
+    settings.step = flags.number("step");
+    if (flags.has("change-limit"))
+        settings.change_limit = flags.positive("change-limit");
+    if (settings.window < 2)
+        throw UsageError("--window must be at least 2");
+    if (settings.step_cycle < 4 || settings.step_cycle + settings.window >= input.cycles)
+        throw UsageError("--step-cycle must leave four settle cycles before it and --window "
+                         "cycles after it within --cycles");
+    if (settings.step == 0.0)
+        throw UsageError("--step must not be zero");
+
+    const bool tank = flags.has("tank-pos") || flags.has("tank-neg") || flags.has("inj")
+                      || flags.has("inj-level");
+    if (tank) {
+        input.tank_positive = flags.text("tank-pos");
+        input.tank_negative = flags.text("tank-neg");
+        input.injection = flags.text("inj");
+        input.injection_level = flags.number("inj-level");
+    }
+    if (flags.has("steepest")) {
+        if (!tank)
+            throw UsageError("--steepest needs --tank-pos, --tank-neg, --inj and --inj-level");
+        settings.has_steepest = true;
+        settings.steepest = flags.number("steepest");
+    }
+
+    if (flags.has("code") != flags.has("code-level"))
+        throw UsageError("--code and --code-level go together");
+    if (flags.has("code")) {
+        input.code = split_list(flags.text("code"));
+        if (input.code.size() != 6)
+            throw UsageError("--code takes six columns, bit 5 first");
+        input.code_level = flags.number("code-level");
+    }
+
     if (flags.has("supply") != flags.has("vdd"))
         throw UsageError("--supply and --vdd go together");
-    const double vdd = flags.has("vdd") ? flags.positive("vdd") : 0.0;
+    input.supply = flags.optional_text("supply");
+    input.vdd = flags.has("vdd") ? flags.positive("vdd") : 0.0;
+    input.csv = flags.optional_text("phase-csv");
+    return input;
+}
 
-    const Waveform wave = Waveform::load(path);
-    const std::vector<double> signal = wave.difference(positive, negative);
-    const std::vector<double>* current = supply.empty() ? nullptr : &wave.column(supply);
+// Reference edges 0 to cycles, the last closing cycle cycles - 1.
+std::vector<double> reference_edges(const Waveform& wave, const LoopInput& input)
+{
+    const std::vector<double>& reference = wave.column(input.reference);
+    std::vector<double> edges = crossings(wave.time(), reference, input.reference_level,
+                                          Edge::rising, wave.time().front(), wave.time().back());
+    if (static_cast<int>(edges.size()) < input.cycles + 1)
+        throw MeasureError("loop: " + std::to_string(edges.size()) + " reference edges in "
+                           + input.reference + ", expected " + std::to_string(input.cycles + 1)
+                           + " to close " + std::to_string(input.cycles) + " cycles");
+    edges.resize(input.cycles + 1);
+    return edges;
+}
 
-    std::ostringstream figures;
-    LockResult lock;
+struct CycleLine {
+    CycleRecord record;
+    double      jitter;
+};
+
+void print_cycles(std::ostream& out, const std::vector<CycleLine>& lines, bool tank, bool code)
+{
+    for (std::size_t k = 0; k < lines.size(); ++k) {
+        const CycleLine& line = lines[k];
+        char text[160];
+        int used = std::snprintf(text, sizeof text, "cycle %3zu  ref_ns %9.4f  phase_ps %8.3f", k,
+                                 line.record.reference * 1e9, line.record.phase * 1e12);
+        if (tank)
+            used += std::snprintf(text + used, sizeof text - used, "  tank_ps %7.2f",
+                                  line.record.tank_phase * 1e12);
+        if (code)
+            used += std::snprintf(text + used, sizeof text - used, "  code %2d", line.record.code);
+        std::snprintf(text + used, sizeof text - used, "  dj_ps %6.2f\n", line.jitter * 1e12);
+        out << text;
+    }
+}
+
+void write_cycles(const std::string& path, const std::vector<CycleLine>& lines, bool tank,
+                  bool code)
+{
+    std::ofstream file(path);
+    file << "cycle,ref_ns,phase_ps" << (tank ? ",tank_ps" : "") << (code ? ",code" : "")
+         << ",dj_ps\n";
+    for (std::size_t k = 0; k < lines.size(); ++k) {
+        const CycleLine& line = lines[k];
+        char text[160];
+        int used = std::snprintf(text, sizeof text, "%zu,%.4f,%.4f", k,
+                                 line.record.reference * 1e9, line.record.phase * 1e12);
+        if (tank)
+            used += std::snprintf(text + used, sizeof text - used, ",%.4f",
+                                  line.record.tank_phase * 1e12);
+        if (code)
+            used += std::snprintf(text + used, sizeof text - used, ",%d", line.record.code);
+        std::snprintf(text + used, sizeof text - used, ",%.4f\n", line.jitter * 1e12);
+        file << text;
+    }
+    file.close();
+    if (!file)
+        throw MeasureError(path + ": cannot write the cycle table");
+}
+
+void run_loop(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Flags flags(arguments, {"wave", "pos", "neg", "ref", "ref-level", "fref", "cycles",
+                                  "window", "step-cycle", "step", "change-limit", "tank-pos",
+                                  "tank-neg", "inj", "inj-level", "steepest", "code",
+                                  "code-level", "supply", "vdd", "phase-csv"});
+    LockSettings settings;
+    const LoopInput input = loop_input(flags, settings);
+    const bool tank = !input.tank_positive.empty();
+    const bool code = !input.code.empty();
+    const double period = 1.0 / (settings.multiple * settings.fref);
+
+    const Waveform wave = Waveform::load(input.path);
+    std::ostringstream report;
+    std::vector<CycleLine> lines;
     try {
-        const double run_end = settings.t0 + settings.cycles / settings.fref;
-        const std::vector<double> rising
-            = crossings(wave.time(), signal, 0.0, Edge::rising, wave.time().front(), run_end);
-        lock = lock_decision(rising, settings);
+        const std::vector<double>& time = wave.time();
+        const std::vector<double> lane = wave.difference(input.positive, input.negative);
+        const std::vector<double> reference = reference_edges(wave, input);
+        const double window_start = reference[input.cycles - settings.window];
+        const double window_end = reference[input.cycles];
 
-        // spur over the window's reference periods
+        // --- Phases per cycle --------------------------------------------
+
+        const std::vector<LanePhase> lane_phase = lane_phases(
+            reference, crossings(time, lane, 0.0, Edge::rising, time.front(), time.back()),
+            period);
+
+        std::vector<double> tank_phase(input.cycles, std::numeric_limits<double>::quiet_NaN());
+        std::vector<double> tank_signal;
+        if (tank) {
+            tank_signal = wave.difference(input.tank_positive, input.tank_negative);
+            const std::vector<double>& injection = wave.column(input.injection);
+            const std::vector<double> centres = pulse_centres(
+                crossings(time, injection, input.injection_level, Edge::rising, time.front(),
+                          time.back()),
+                crossings(time, injection, input.injection_level, Edge::falling, time.front(),
+                          time.back()));
+            std::vector<double> tank_crossings
+                = crossings(time, tank_signal, 0.0, Edge::rising, time.front(), time.back());
+            const std::vector<double> falling
+                = crossings(time, tank_signal, 0.0, Edge::falling, time.front(), time.back());
+            tank_crossings.insert(tank_crossings.end(), falling.begin(), falling.end());
+            std::sort(tank_crossings.begin(), tank_crossings.end());
+            tank_phase = tank_phases(reference, centres, tank_crossings, period);
+        }
+
+        std::vector<int> codes(input.cycles, -1);
+        if (code) {
+            std::vector<const std::vector<double>*> bits;
+            for (const std::string& name : input.code)
+                bits.push_back(&wave.column(name));
+            codes = sample_codes(time, bits, input.code_level, reference);
+        }
+
+        std::vector<CycleRecord> records;
+        for (int k = 0; k < input.cycles; ++k) {
+            const CycleRecord record{reference[k], lane_phase[k].phase, tank_phase[k], codes[k]};
+            records.push_back(record);
+            lines.push_back({record, lane_phase[k].jitter});
+        }
+
+        // --- Decision ----------------------------------------------------
+
+        const LockResult lock = lock_decision(records, settings);
+
+        // --- Spectrum, jitter, amplitude ---------------------------------
+
         SpurSettings spur_settings;
         spur_settings.fref = settings.fref;
-        spur_settings.start = settings.t0 + (settings.cycles - settings.window) / settings.fref;
+        spur_settings.start = window_start;
         spur_settings.multiple = settings.multiple;
         spur_settings.periods = settings.window;
-        const Sidebands spur = reference_spur(wave.time(), signal, spur_settings);
+        const Sidebands spur = reference_spur(time, lane, spur_settings);
 
-        // jitter of both edges over the window
-        std::vector<double> window_rising;
-        for (double t : rising)
-            if (t >= lock.window_begin && t < lock.window_end)
-                window_rising.push_back(t);
-        const std::vector<double> window_falling = crossings(
-            wave.time(), signal, 0.0, Edge::falling, lock.window_begin, lock.window_end);
-        const double jitter = deterministic_jitter(window_rising, window_falling,
-                                                   settings.multiple * settings.fref);
+        const std::size_t worst = worst_period(lane_phase, input.cycles - settings.window);
 
-        figure(figures, "locked", lock.locked ? 1.0 : 0.0, 0);
-        figure(figures, "freq_error_ppm", lock.frequency_error_ppm, 3);
-        figure(figures, "phase_spread_ps", lock.phase_spread * 1e12, 4);
-        figure(figures, "rest_phase_ps", lock.rest_phase * 1e12, 4);
-        figure(figures, "spur_dbc", spur.worst_dbc, 3);
-        figure(figures, "spur_low_dbc", spur.low_dbc, 3);
-        figure(figures, "spur_high_dbc", spur.high_dbc, 3);
-        figure(figures, "dj_ps", jitter * 1e12, 4);
+        const double am_lane
+            = am_sideband_dbc(cycle_peaks(time, lane, window_start, window_end), settings.fref);
 
-        if (current) {
-            const double window_start = spur_settings.start;
-            const double power = delivered_power(wave.time(), *current, vdd, window_start, run_end);
-            figure(figures, "power_mw", power * 1e3, 4);
+        figure(report, "locked", lock.locked ? 1.0 : 0.0, 0);
+        figure(report, "settled", lock.settled ? 1.0 : 0.0, 0);
+        figure(report, "step_applied_ps", lock.step_applied * 1e12, 3);
+        figure(report, "step_response_ps", lock.step_response * 1e12, 3);
+        figure(report, "last_change_ps", lock.last_change * 1e12, 4);
+        figure(report, "rest_phase_ps", lock.rest_phase * 1e12, 3);
+        if (tank)
+            figure(report, "tank_rest_ps", lock.tank_rest * 1e12, 3);
+        if (settings.has_steepest)
+            figure(report, "rest_offset_ps", lock.rest_offset * 1e12, 3);
+        figure(report, "spur_dbc", spur.worst_dbc, 3);
+        figure(report, "spur_low_dbc", spur.low_dbc, 3);
+        figure(report, "spur_high_dbc", spur.high_dbc, 3);
+        figure(report, "dj_ps", lane_phase[worst].jitter * 1e12, 4);
+        figure(report, "dj_period", static_cast<double>(worst), 0);
+        if (tank) {
+            const double am_tank = am_sideband_dbc(
+                cycle_peaks(time, tank_signal, window_start, window_end), settings.fref);
+            figure(report, "am_tank_dbc", am_tank, 2);
         }
+        figure(report, "am_lane_dbc", am_lane, 2);
+        if (!input.supply.empty()) {
+            const double power
+                = delivered_power(time, wave.column(input.supply), input.vdd, window_start, window_end);
+            figure(report, "power_mw", power * 1e3, 4);
+        }
+        figure(report, "freq_error_ppm", lock.frequency_error_ppm, 3);
+    } catch (const MeasureError& error) {
+        throw MeasureError(input.path + ": " + error.what());
+    }
+
+    if (!input.csv.empty())
+        write_cycles(input.csv, lines, tank, code);
+    print_cycles(out, lines, tank, code);
+    out << report.str();
+}
+
+// --- Edges --------------------------------------------------------------
+
+// v(x) becomes x, and any other character than a letter or a digit an
+// underscore, so the figure name suits the result table.
+std::string figure_name(const std::string& column)
+{
+    std::string name = column;
+    if (name.size() > 3 && (name[0] == 'v' || name[0] == 'V') && name[1] == '('
+        && name.back() == ')')
+        name = name.substr(2, name.size() - 3);
+
+    std::string result = "edges_";
+    for (char c : name) {
+        const bool plain = std::isalnum(static_cast<unsigned char>(c)) != 0;
+        if (plain)
+            result += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        else if (result.back() != '_')
+            result += '_';
+    }
+    while (result.back() == '_')
+        result.pop_back();
+    return result;
+}
+
+void run_edges(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Flags flags(arguments, {"wave", "col", "level", "from", "to", "min"});
+    double to = 0.0;
+    const double from = window_from(flags, "from", "to", to);
+    const std::string path = flags.text("wave");
+    const std::string column = flags.text("col");
+    const double level = flags.number("level");
+    const int minimum = flags.count("min");
+
+    const Waveform wave = Waveform::load(path);
+    try {
+        require_cover(wave, from, to);
+        const std::size_t count
+            = crossings(wave.time(), wave.column(column), level, Edge::rising, from, to).size();
+        if (static_cast<int>(count) < minimum)
+            throw MeasureError("edges: " + column + " has " + std::to_string(count)
+                               + " rising crossings of " + number_text(level)
+                               + " V in the window, expected at least " + std::to_string(minimum));
+        figure(out, figure_name(column).c_str(), static_cast<double>(count), 0);
     } catch (const MeasureError& error) {
         throw MeasureError(path + ": " + error.what());
     }
+}
 
-    if (!csv.empty()) {
-        std::ofstream file(csv);
-        file << "cycle,phase_error_ps\n";
-        for (std::size_t k = 0; k < lock.phase_error.size(); ++k) {
-            char line[64];
-            std::snprintf(line, sizeof line, "%zu,%.4f\n", k, lock.phase_error[k] * 1e12);
-            file << line;
+// --- Injection transfer -------------------------------------------------
+
+void run_inject(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Flags flags(arguments, {"wave", "pos", "neg", "inj", "inj-level", "from",
+                                  "fout-nominal", "before", "skip", "after"});
+    const std::string path = flags.text("wave");
+    const std::string positive = flags.text("pos");
+    const std::string negative = flags.text("neg");
+    const std::string injection = flags.text("inj");
+    const double level = flags.number("inj-level");
+    const double from
+        = flags.has("from") ? flags.number("from") : -std::numeric_limits<double>::infinity();
+    InjectSettings settings;
+    if (flags.has("before"))
+        settings.before = flags.positive("before");
+    if (flags.has("skip"))
+        settings.skip = flags.positive("skip");
+    if (flags.has("after"))
+        settings.after = flags.positive("after");
+    const double nominal = flags.has("fout-nominal") ? flags.positive("fout-nominal") : 0.0;
+
+    const Waveform wave = Waveform::load(path);
+    std::ostringstream report;
+    try {
+        const std::vector<double>& time = wave.time();
+        const std::vector<double> tank = wave.difference(positive, negative);
+        const std::vector<double>& pulse = wave.column(injection);
+        double frequency = 0.0;
+        const std::vector<Kick> kicks = injection_kicks(
+            time, tank, crossings(time, pulse, level, Edge::rising, time.front(), time.back()),
+            crossings(time, pulse, level, Edge::falling, time.front(), time.back()), from,
+            settings, frequency);
+
+        for (const Kick& kick : kicks) {
+            char line[128];
+            std::snprintf(line, sizeof line,
+                          "pulse  centre_ns %9.4f  theta_rad % .4f  dphi_rad % .5f  dip_pct %6.2f\n",
+                          kick.centre * 1e9, kick.theta, kick.dphi, kick.dip * 100.0);
+            report << line;
         }
-        file.close();
-        if (!file)
-            throw MeasureError(csv + ": cannot write phase errors");
+
+        const InjectResult fit = injection_transfer(kicks, frequency, settings);
+        const double radian = 1.0 / (2.0 * pi * (nominal > 0.0 ? nominal : frequency));
+        figure(report, "pulses", static_cast<double>(kicks.size()), 0);
+        figure(report, "free_freq_hz", fit.frequency, 1);
+        figure(report, "c_rad", fit.phase.c, 5);
+        figure(report, "a_rad", fit.phase.amplitude, 5);
+        figure(report, "theta0_rad", fit.phase.theta0, 5);
+        figure(report, "beta", fit.beta, 5);
+        figure(report, "c_over_a", fit.phase.c / fit.phase.amplitude, 4);
+        figure(report, "theta_lock_ps", fit.theta_lock * radian * 1e12, 3);
+        figure(report, "steepest_ps", fit.steepest * radian * 1e12, 3);
+        figure(report, "lock_range_low_pct", fit.range_low * 100.0, 4);
+        figure(report, "lock_range_high_pct", fit.range_high * 100.0, 4);
+        figure(report, "dip_pct", fit.dip_at_lock * 100.0, 3);
+        figure(report, "fit_rms_rad", fit.phase.rms, 5);
+    } catch (const MeasureError& error) {
+        throw MeasureError(path + ": " + error.what());
     }
-    out << figures.str();
+    out << report.str();
 }
 
 }  // namespace
@@ -293,6 +618,10 @@ int run_cli(const std::vector<std::string>& arguments, std::ostream& out, std::o
             run_duty(arguments, out);
         else if (command == "loop")
             run_loop(arguments, out);
+        else if (command == "edges")
+            run_edges(arguments, out);
+        else if (command == "inject")
+            run_inject(arguments, out);
         else
             throw UsageError("unknown subcommand '" + command + "'");
         return 0;

@@ -1,12 +1,14 @@
 // ------------------------------------------------------------------------
-// lock.cpp    per-cycle phase error and lock decision
+// lock.cpp    lock decision from per-cycle phases
 // ------------------------------------------------------------------------
 #include "lock.hpp"
 
 #include "error.hpp"
+#include "phase.hpp"
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <limits>
 #include <string>
 
@@ -14,130 +16,146 @@ namespace ilcm::measure {
 
 namespace {
 
-constexpr double pi = 3.14159265358979323846;
+constexpr double not_judged = std::numeric_limits<double>::quiet_NaN();
 
-double wrap(double x, double period)
+std::string ps(double seconds)
 {
-    return x - period * std::ceil(x / period - 0.5);
+    char text[32];
+    std::snprintf(text, sizeof text, "%.3f ps", seconds * 1e12);
+    return text;
 }
 
-long floor_divide(long a, long b)
+void check_settings(const std::vector<CycleRecord>& cycles, const LockSettings& settings)
 {
-    const long q = a / b;
-    return (a % b != 0 && (a < 0) != (b < 0)) ? q - 1 : q;
+    const int count = static_cast<int>(cycles.size());
+    if (!(settings.fref > 0.0) || settings.multiple < 1 || settings.window < 2
+        || settings.rest_cycles < 1 || !(settings.change_limit > 0.0))
+        throw MeasureError("lock: bad settings");
+    if (settings.step == 0.0)
+        throw MeasureError("lock: the step must not be zero");
+    if (settings.step_cycle < 4)
+        throw MeasureError("lock: the step cycle must leave four settle cycles");
+    if (settings.step_cycle + settings.window >= count)
+        throw MeasureError("lock: the window of " + std::to_string(settings.window)
+                           + " cycles must follow the step cycle "
+                           + std::to_string(settings.step_cycle) + " within "
+                           + std::to_string(count) + " cycles");
+}
+
+// Unwrapped phase change from cycle k - 1 to k.
+double change(const std::vector<CycleRecord>& cycles, int k, double period)
+{
+    return wrap(cycles[k].phase - cycles[k - 1].phase, period);
+}
+
+// shrink rule of lock.hpp
+bool segment_shrinks(const std::vector<double>& changes, double floor)
+{
+    const std::size_t half = changes.size() / 2;
+    if (changes.size() < 4)
+        return true;
+
+    double first = 0.0;
+    double last = 0.0;
+    bool quiet = true;
+    for (std::size_t i = 0; i < half; ++i) {
+        const double late = changes[changes.size() - half + i];
+        first += changes[i];
+        last += late;
+        quiet = quiet && late < floor;
+    }
+    return quiet || last <= 0.75 * first;
 }
 
 }  // namespace
 
-LockResult lock_decision(const std::vector<double>& rising, const LockSettings& settings)
+LockResult lock_decision(const std::vector<CycleRecord>& cycles, const LockSettings& settings)
 {
-    if (!(settings.fref > 0.0) || settings.multiple < 1 || settings.window < 2
-        || settings.cycles < settings.window || !(settings.initial_error > 0.0))
-        throw MeasureError("lock: bad settings");
-
+    check_settings(cycles, settings);
+    const int count = static_cast<int>(cycles.size());
     const double reference_period = 1.0 / settings.fref;
     const double period = reference_period / settings.multiple;
-    const int first_cycle = settings.cycles - settings.window;
-    const double window_start = settings.t0 + first_cycle * reference_period;
-    const double window_stop = settings.t0 + settings.cycles * reference_period;
-
-    // --- Phase of the window ---------------------------------------------
-
-    // Each crossing is given to the nearest ideal edge of a grid shifted by
-    // the window's circular mean phase. Cycle borders then fall half a
-    // period from the edges, so jitter can't move an edge across one, and
-    // a phase near +/-T_out/2 does not split the average. A rest phase past
-    // T_out/2 reads as an early clock, and each cycle then takes the last
-    // edge of the cycle before it.
-    double sum_sin = 0.0;
-    double sum_cos = 0.0;
-    for (double t : rising) {
-        if (t < window_start || t >= window_stop)
-            continue;
-        const double u = (t - settings.t0) / period;
-        const double angle = 2.0 * pi * (u - std::floor(u));
-        sum_sin += std::sin(angle);
-        sum_cos += std::cos(angle);
-    }
-    if (sum_sin == 0.0 && sum_cos == 0.0)
-        throw MeasureError("lock: no rising crossing in the last "
-                           + std::to_string(settings.window) + " reference cycles");
-    const double centre = wrap(std::atan2(sum_sin, sum_cos) / (2.0 * pi) * period, period);
-
-    // --- Phase error per cycle -------------------------------------------
-
-    std::vector<double> sum(settings.cycles, 0.0);
-    std::vector<int> count(settings.cycles, 0);
-    std::vector<double> window_edges;
-    std::vector<long> window_cycle;
-    for (double t : rising) {
-        const long n = static_cast<long>(std::floor((t - settings.t0 - centre) / period + 0.5));
-        const long k = floor_divide(n, settings.multiple);
-        if (k < 0 || k >= settings.cycles)
-            continue;
-        sum[k] += t - settings.t0 - static_cast<double>(n) * period;
-        ++count[k];
-        if (k >= first_cycle) {
-            window_edges.push_back(t);
-            window_cycle.push_back(k);
-        }
-    }
-
-    const std::size_t expected = static_cast<std::size_t>(settings.multiple) * settings.window;
-    if (window_edges.size() < expected)
-        throw MeasureError("lock: " + std::to_string(window_edges.size())
-                           + " rising crossings in the last " + std::to_string(settings.window)
-                           + " reference cycles, expected " + std::to_string(expected));
-
-    std::vector<double> unwrapped(settings.cycles, std::numeric_limits<double>::quiet_NaN());
-    for (int k = 0; k < settings.cycles; ++k) {
-        if (count[k] > 0)
-            unwrapped[k] = sum[k] / count[k];
-        else if (k >= first_cycle)
-            throw MeasureError("lock: no rising crossing in reference cycle " + std::to_string(k));
-    }
-
-    // --- Rest point and spread -------------------------------------------
-
+    const int step_cycle = settings.step_cycle;
     LockResult result;
-    double rest = 0.0;
-    for (int k = first_cycle; k < settings.cycles; ++k)
-        rest += unwrapped[k];
-    rest /= settings.window;
 
-    result.phase_spread = 0.0;
-    for (int k = first_cycle; k < settings.cycles; ++k)
-        result.phase_spread = std::max(result.phase_spread, std::abs(unwrapped[k] - rest));
-    result.rest_phase = wrap(rest, period);
+    // --- Applied step ----------------------------------------------------
 
-    result.phase_error.resize(settings.cycles);
-    for (int k = 0; k < settings.cycles; ++k)
-        result.phase_error[k] = count[k] > 0 ? wrap(unwrapped[k], period) : unwrapped[k];
+    result.step_applied = cycles[step_cycle].reference - cycles[step_cycle - 1].reference
+                          - reference_period;
+    if (std::abs(result.step_applied - settings.step) > settings.step_margin * std::abs(settings.step))
+        throw MeasureError("lock: the reference step at cycle " + std::to_string(step_cycle)
+                           + " is " + ps(result.step_applied) + ", expected "
+                           + ps(settings.step));
+    result.step_response = change(cycles, step_cycle, period);
 
-    // --- Frequency -------------------------------------------------------
+    // --- Settle before the step ------------------------------------------
 
-    // From the first edge of the window's first cycle to the first edge of
-    // its last cycle, a whole number of reference periods, so the sawtooth
-    // left by the injection in lock cancels out.
-    std::size_t last = 0;
-    while (last < window_edges.size() && window_cycle[last] < settings.cycles - 1)
-        ++last;
-    if (last == 0 || last == window_edges.size())
-        throw MeasureError("lock: the window's first or last cycle holds no crossing");
+    result.settle_last_change = std::abs(change(cycles, step_cycle - 1, period));
+    result.settle_movement = 0.0;
+    for (int k = step_cycle - 3; k < step_cycle; ++k)
+        result.settle_movement += std::abs(change(cycles, k, period));
+    result.settled = result.settle_last_change < settings.settle_last * std::abs(settings.step)
+                     && result.settle_movement < settings.settle_total * std::abs(settings.step);
 
-    result.frequency = static_cast<double>(last) / (window_edges[last] - window_edges.front());
-    result.frequency_error_ppm = (result.frequency * period - 1.0) * 1e6;
+    // --- Segments between code changes -----------------------------------
 
-    // --- Decision --------------------------------------------------------
+    const int first = count - settings.window;
+    const double floor = 0.5 * settings.change_limit;
+    result.shrinking = true;
+    std::vector<double> changes;
+    for (int k = first + 1; k <= count; ++k) {
+        if (k == count || cycles[k].code != cycles[k - 1].code) {
+            result.shrinking = result.shrinking && segment_shrinks(changes, floor);
+            changes.clear();
+            continue;
+        }
+        changes.push_back(std::abs(change(cycles, k, period)));
+    }
 
-    const bool on_frequency
-        = std::abs(result.frequency_error_ppm) <= settings.frequency_tolerance * 1e6;
-    const bool settled
-        = result.phase_spread <= settings.settle_fraction * settings.initial_error;
-    result.locked = on_frequency && settled;
+    // The last change is the latest one inside a segment, and the last
+    // segment starts where the code last changed.
+    int last_inside = count - 1;
+    while (last_inside > first && cycles[last_inside].code != cycles[last_inside - 1].code)
+        --last_inside;
+    int last_segment = count - 1;
+    while (last_segment > first && cycles[last_segment - 1].code == cycles[count - 1].code)
+        --last_segment;
 
-    result.window_begin = settings.t0 + centre - 0.5 * period + first_cycle * reference_period;
-    result.window_end = settings.t0 + centre - 0.5 * period + settings.cycles * reference_period;
+    result.last_change = std::abs(change(cycles, last_inside, period));
+    result.converged = last_inside > first && result.last_change < settings.change_limit;
+
+    // --- Rest point ------------------------------------------------------
+
+    const int rest_first = std::max(last_segment, count - settings.rest_cycles);
+    std::vector<double> lane;
+    std::vector<double> tank;
+    for (int k = rest_first; k < count; ++k) {
+        lane.push_back(cycles[k].phase);
+        tank.push_back(cycles[k].tank_phase);
+    }
+    result.rest_phase = circular_mean(lane, period);
+    const bool has_tank = std::all_of(tank.begin(), tank.end(),
+                                      [](double theta) { return std::isfinite(theta); });
+    result.tank_rest = has_tank ? circular_mean(tank, 0.5 * period) : not_judged;
+
+    result.near_steepest = true;
+    result.rest_offset = not_judged;
+    if (settings.has_steepest) {
+        if (!has_tank)
+            throw MeasureError("lock: a steepest point needs the tank phase of every rest cycle");
+        result.rest_offset = wrap(result.tank_rest - settings.steepest, 0.5 * period);
+        result.near_steepest = std::abs(result.rest_offset) <= settings.rest_limit;
+    }
+
+    // --- Frequency, for information --------------------------------------
+
+    double drift = 0.0;
+    for (int k = first + 1; k < count; ++k)
+        drift += change(cycles, k, period);
+    const double span = cycles[count - 1].reference - cycles[first].reference;
+    result.frequency_error_ppm = -drift / span * 1e6;
+
+    result.locked = result.shrinking && result.converged && result.near_steepest;
     return result;
 }
 

@@ -46,13 +46,4 @@ double peak_to_peak(const std::vector<double>& values)
     return *high - *low;
 }
 
-double deterministic_jitter(const std::vector<double>& rising,
-                            const std::vector<double>& falling, double frequency)
-{
-    std::vector<double> error = time_interval_error(rising, frequency);
-    const std::vector<double> falling_error = time_interval_error(falling, frequency);
-    error.insert(error.end(), falling_error.begin(), falling_error.end());
-    return peak_to_peak(error);
-}
-
 }  // namespace ilcm::measure

@@ -14,9 +14,4 @@ std::vector<double> time_interval_error(const std::vector<double>& edges, double
 
 double peak_to_peak(const std::vector<double>& values);
 
-// Peak-to-peak of both edge sets together, each fitted to its own ideal
-// clock. A steady duty-cycle error therefore stays out of the figure.
-double deterministic_jitter(const std::vector<double>& rising,
-                            const std::vector<double>& falling, double frequency);
-
 }  // namespace ilcm::measure

@@ -5,6 +5,7 @@
 
 #include "check.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <random>
@@ -50,6 +51,67 @@ Waveform lane_wave(const std::vector<double>& time,
     names.insert(names.end(), extra_names.begin(), extra_names.end());
     columns.insert(columns.end(), extra_columns.begin(), extra_columns.end());
     return Waveform("generated", names, columns);
+}
+
+Waveform injection_wave(const InjectionCase& injection, unsigned seed)
+{
+    const double half_width = 60e-12;
+    const double edge = 30e-12;
+    const double omega = 2.0 * pi * injection.frequency;
+    const double phase0 = 0.7;
+
+    // phase before each pulse, its kick and its dip
+    std::vector<double> centre;
+    std::vector<double> kick;
+    std::vector<double> dip;
+    double gained = 0.0;
+    for (int i = 0; i < injection.pulses; ++i) {
+        const double t = injection.first + i * injection.spacing;
+        const double before = omega * t + phase0 + gained;
+        const double theta = -before + pi * std::ceil(before / pi - 0.5);
+        centre.push_back(t);
+        kick.push_back(injection.c + injection.amplitude * std::sin(2.0 * (theta - injection.theta0)));
+        dip.push_back(injection.dip0 + injection.dip1 * std::sin(2.0 * (theta - injection.dip_theta)));
+        gained += kick.back();
+    }
+
+    const double stop = injection.first + injection.pulses * injection.spacing;
+    const std::vector<double> time = uneven_grid(0.0, stop, 1.25e-12, seed);
+    std::vector<double> positive(time.size());
+    std::vector<double> negative(time.size());
+    std::vector<double> pulse(time.size());
+    std::size_t next = 0;
+    gained = 0.0;
+    for (std::size_t n = 0; n < time.size(); ++n) {
+        const double t = time[n];
+        while (next < centre.size() && t >= centre[next] + half_width)
+            gained += kick[next++];
+
+        double phase = omega * t + phase0 + gained;
+        double amplitude = 0.5;
+        double gate = 0.0;
+        for (std::size_t i = (next > 0 ? next - 1 : 0); i < std::min(next + 1, centre.size()); ++i) {
+            const double x = t - centre[i];
+            if (i == next && x > -half_width)
+                phase += kick[i] * (x + half_width) / (2.0 * half_width);
+            double fall = 0.0;
+            if (x > -half_width && x <= half_width)
+                fall = (x + half_width) / (2.0 * half_width);
+            else if (x > half_width && x <= 300e-12)
+                fall = 1.0;
+            else if (x > 300e-12 && x < 800e-12)
+                fall = (800e-12 - x) / 500e-12;
+            amplitude -= 0.5 * dip[i] * fall;
+            const double slope = (half_width + 0.5 * edge - std::abs(x)) / edge;
+            gate = std::max(gate, 1.8 * std::clamp(slope, 0.0, 1.0));
+        }
+        const double value = amplitude * std::sin(phase);
+        positive[n] = 1.2 + 0.5 * value;
+        negative[n] = 1.2 - 0.5 * value;
+        pulse[n] = gate;
+    }
+    return Waveform("generated", {"time", "v(outp)", "v(outn)", "v(inj)"},
+                    {time, positive, negative, pulse});
 }
 
 double clock_shape(double phase)

@@ -1,11 +1,13 @@
 // ------------------------------------------------------------------------
-// test_lock.cpp    phase error series and lock decision
+// test_lock.cpp    lock decision on made-up phase records
 // ------------------------------------------------------------------------
 #include "check.hpp"
 #include "lock.hpp"
+#include "signals.hpp"
 
 #include <cmath>
 #include <functional>
+#include <limits>
 
 using namespace ilcm::measure;
 using namespace ilcm::measure::test;
@@ -14,143 +16,241 @@ namespace {
 
 const double fref = 250e6;
 const double t0 = 1.06e-9;
-const double period = 1.0 / (16.0 * fref);
+const double step = 10e-12;
+const int step_cycle = 4;
+const int cycles = 32;
+const double lane_delay = 40e-12;   // lane against the tank
+const double no_tank = std::numeric_limits<double>::quiet_NaN();
 
-LockSettings settings()
+LockSettings settings(bool steepest = true)
 {
     LockSettings s;
     s.fref = fref;
-    s.t0 = t0;
+    s.step_cycle = step_cycle;
+    s.step = step;
+    s.has_steepest = steepest;
+    s.steepest = 0.0;
     return s;
 }
 
-// Edge j of cycle k at t_k + j T_out + delay(k, j), with a few edges
-// before t0 and after the run as a simulation would hold.
-std::vector<double> lane_edges(const std::function<double(int, int)>& delay, double ppm = 0.0)
+// Lane phase e_k from a function of k, the tank lane_delay earlier, and a
+// reference shifted by applied from step_cycle on.
+std::vector<CycleRecord> record(const std::function<double(int)>& phase,
+                                const std::function<int(int)>& code = nullptr,
+                                double applied = step, bool tank = true)
 {
-    std::vector<double> edges;
-    for (int n = -5; n < 16 * 32 + 3; ++n) {
-        const int k = n >= 0 ? n / 16 : -1;
-        const int j = n >= 0 ? n % 16 : n + 16;
-        edges.push_back(t0 + n * period / (1.0 + ppm * 1e-6) + delay(k, j));
+    std::vector<CycleRecord> result;
+    for (int k = 0; k < cycles; ++k) {
+        const double reference = t0 + k / fref + (k >= step_cycle ? applied : 0.0);
+        result.push_back({reference, phase(k), tank ? phase(k) - lane_delay : no_tank,
+                          code ? code(k) : -1});
     }
-    return edges;
+    return result;
+}
+
+// Settled at rest, then the step pulled in by (1 - beta) each cycle.
+std::function<double(int)> settling(double beta, double rest)
+{
+    return [=](int k) {
+        return k < step_cycle ? rest : rest - step * std::pow(1.0 - beta, k - step_cycle);
+    };
 }
 
 }  // namespace
 
 // --- Locked --------------------------------------------------------------
 
-TEST_CASE(lock_of_clean_delayed_clock)
+TEST_CASE(lock_at_beta_015_after_step)
 {
-    const LockResult result = lock_decision(lane_edges([](int, int) { return 12e-12; }), settings());
+    const LockResult result = lock_decision(record(settling(0.15, 43e-12)), settings());
     CHECK(result.locked);
-    CHECK(result.phase_error.size() == 32);
-    for (double e : result.phase_error)
-        CHECK_NEAR(e, 12e-12, 1e-18);
-    CHECK_NEAR(result.rest_phase, 12e-12, 1e-18);
-    CHECK_NEAR(result.phase_spread, 0.0, 1e-18);
-    CHECK_NEAR(result.frequency_error_ppm, 0.0, 1e-6);
+    CHECK(result.settled);
+    CHECK(result.shrinking);
+    CHECK(result.converged);
+    CHECK(result.near_steepest);
+    CHECK_NEAR(result.step_applied, step, 1e-18);
+    CHECK_NEAR(result.step_response, -step, 1e-18);
+    CHECK_NEAR(result.last_change, 0.15 * step * std::pow(0.85, 26), 1e-18);
+    CHECK_NEAR(result.tank_rest, 3e-12, 0.2e-12);
+    CHECK_NEAR(result.rest_offset, 3e-12, 0.2e-12);
 }
 
-// Late edges give positive errors and early ones negative.
-TEST_CASE(lock_phase_series_of_settling_clock)
+// One code of dither moves the rest by 0.0335 / beta rad, and the phase
+// then settles to it within the last segment.
+TEST_CASE(lock_with_one_code_step_in_window)
 {
-    const auto delay = [](int k, int) { return 5e-12 + 30e-12 * std::pow(0.6, k); };
-    const LockResult late = lock_decision(lane_edges(delay), settings());
-    const LockResult early = lock_decision(
-        lane_edges([&](int k, int j) { return -delay(k, j); }), settings());
-    for (int k = 0; k < 32; ++k) {
-        CHECK_NEAR(late.phase_error[k], delay(k, 0), 1e-18);
-        CHECK_NEAR(early.phase_error[k], -delay(k, 0), 1e-18);
-    }
-    CHECK(late.locked);
-    CHECK(early.locked);
+    const double beta = 0.3;
+    const double shift = 0.0335 / beta / (2.0 * pi * 16.0 * fref);
+    const auto phase = [=](int k) {
+        const double base = settling(beta, 43e-12)(k);
+        return k < 20 ? base : base + shift * (1.0 - std::pow(1.0 - beta, k - 19));
+    };
+    const auto code = [](int k) { return k < 20 ? 31 : 32; };
+
+    const LockResult result = lock_decision(record(phase, code), settings());
+    CHECK(result.locked);
+    CHECK(result.shrinking);
+    CHECK(result.last_change < 0.05e-12);
+
+    // The same step late in the window leaves the phase still moving.
+    const auto late_phase = [=](int k) {
+        const double base = settling(beta, 43e-12)(k);
+        return k < 27 ? base : base + shift * (1.0 - std::pow(1.0 - beta, k - 26));
+    };
+    const auto late_code = [](int k) { return k < 27 ? 31 : 32; };
+    const LockResult late = lock_decision(record(late_phase, late_code), settings());
+    CHECK(!late.converged);
+    CHECK(!late.locked);
 }
 
-// The in-lock sawtooth must not read as a frequency error.
-TEST_CASE(lock_frequency_ignores_sawtooth)
+TEST_CASE(lock_without_tank_judges_convergence_alone)
 {
     const LockResult result
-        = lock_decision(lane_edges([](int, int j) { return 3e-12 - 0.15e-12 * j; }), settings());
-    CHECK_NEAR(result.frequency_error_ppm, 0.0, 1e-6);
-    CHECK_NEAR(result.rest_phase, 3e-12 - 0.15e-12 * 7.5, 1e-18);
+        = lock_decision(record(settling(0.15, 43e-12), nullptr, step, false), settings(false));
     CHECK(result.locked);
-}
-
-// Edges alternate about a phase beyond T_out/2, so each one alone wraps to
-// the other side, yet the cycle mean must not be pulled towards zero.
-TEST_CASE(lock_phase_near_half_period)
-{
-    const auto delay = [](int, int j) { return (j % 2 ? 125.7e-12 : 124.7e-12); };
-    const LockResult result = lock_decision(lane_edges(delay), settings());
-    CHECK(result.locked);
-    CHECK_NEAR(result.phase_spread, 0.0, 1e-18);
-    CHECK_NEAR(result.rest_phase, -124.8e-12, 1e-18);
-    for (double e : result.phase_error)
-        CHECK_NEAR(e, -124.8e-12, 1e-18);
-
-    const auto just_under = [](int, int) { return 124.7e-12; };
-    const auto just_over = [](int, int) { return 125.3e-12; };
-    CHECK_NEAR(lock_decision(lane_edges(just_under), settings()).rest_phase, 124.7e-12, 1e-18);
-    CHECK_NEAR(lock_decision(lane_edges(just_over), settings()).rest_phase, -124.7e-12, 1e-18);
+    CHECK(std::isnan(result.tank_rest));
+    CHECK(std::isnan(result.rest_offset));
 }
 
 // --- Not locked ----------------------------------------------------------
 
-TEST_CASE(lock_rejects_200_ppm)
+// 16 ppm beyond the lock range the core slows near the transfer's extreme,
+// 31 ps from the steepest point, and moves about 1 ps in the window with
+// changes that still shrink.
+TEST_CASE(lock_rejects_core_lingering_near_extreme)
 {
-    for (double ppm : {200.0, -200.0}) {
-        const LockResult result = lock_decision(lane_edges([](int, int) { return 0.0; }, ppm), settings());
-        CHECK(!result.locked);
-        CHECK_NEAR(result.frequency_error_ppm, ppm, 0.01);
-    }
-}
-
-// A loose phase limit leaves the frequency to decide.
-TEST_CASE(lock_frequency_limit_alone)
-{
-    LockSettings loose = settings();
-    loose.initial_error = 1e-9;
-    const auto zero = [](int, int) { return 0.0; };
-    CHECK(lock_decision(lane_edges(zero, 90.0), loose).locked);
-    CHECK(!lock_decision(lane_edges(zero, 110.0), loose).locked);
-    CHECK(!lock_decision(lane_edges(zero, -110.0), loose).locked);
-}
-
-TEST_CASE(lock_rejects_one_unsettled_cycle)
-{
-    const auto bump = [](double size, int cycle) {
-        return [=](int k, int) { return 10e-12 + (k == cycle ? size : 0.0); };
+    const auto phase = [](int k) {
+        double e = lane_delay + 31e-12;
+        for (int i = 17; i <= k; ++i)
+            e += 0.035e-12 + 0.065e-12 * std::pow((31.0 - i) / 15.0, 2);
+        return e;
     };
-
-    const LockResult over = lock_decision(lane_edges(bump(4e-12, 25)), settings());
-    CHECK(!over.locked);
-    CHECK_NEAR(over.phase_spread, 3.75e-12, 1e-18);
-
-    const LockResult under = lock_decision(lane_edges(bump(3e-12, 25)), settings());
-    CHECK(under.locked);
-    CHECK_NEAR(under.phase_spread, 2.8125e-12, 1e-18);
-
-    const LockResult before_window = lock_decision(lane_edges(bump(20e-12, 5)), settings());
-    CHECK(before_window.locked);
+    const LockResult result = lock_decision(record(phase), settings());
+    CHECK(!result.locked);
+    CHECK(!result.near_steepest);
+    CHECK(result.shrinking);
+    CHECK(result.converged);
+    CHECK_NEAR(result.rest_offset, 31.9e-12, 0.2e-12);
 }
 
-// --- Failures ------------------------------------------------------------
-
-TEST_CASE(lock_needs_crossings_in_window)
+// The same core from the phase map theta' = theta + phi_d - A sin 2 theta
+// at beta = 0.15, 16 ppm beyond its lock range, with the step at cycle 4.
+// The start puts the slowest passage, at pi/4 from the steepest point, on
+// cycle 24.
+TEST_CASE(lock_rejects_core_beyond_lock_range_map)
 {
-    std::vector<double> edges = lane_edges([](int, int) { return 0.0; });
-    std::vector<double> gap;
-    for (double t : edges)
-        if (t < t0 + 20.0 / fref - period / 2.0 || t > t0 + 21.0 / fref - period / 2.0)
-            gap.push_back(t);
-    CHECK_THROWS(lock_decision(gap, settings()), "expected 256");
+    const double omega = 2.0 * pi * 16.0 * fref;
+    const double amplitude = 0.075;
+    const double drift = amplitude + 2.0 * pi * 16.0 * 16e-6;
+    std::vector<double> theta{0.974};
+    for (int k = 1; k < cycles; ++k) {
+        const double last = theta.back();
+        theta.push_back(last + drift - amplitude * std::sin(2.0 * last)
+                        - (k == step_cycle ? omega * step : 0.0));
+    }
+    const auto phase = [&](int k) { return theta[k] / omega + lane_delay; };
 
-    std::vector<double> short_run;
-    for (double t : edges)
-        if (t < t0 + 30.0 / fref)
-            short_run.push_back(t);
-    CHECK_THROWS(lock_decision(short_run, settings()), "expected 256");
-    CHECK_THROWS(lock_decision({}, settings()), "no rising crossing");
+    const LockResult result = lock_decision(record(phase), settings());
+    CHECK(!result.locked);
+    CHECK(!result.near_steepest);
+    CHECK(!result.converged);
+    CHECK(!result.shrinking);
+    CHECK_NEAR((theta[31] - theta[16]) / omega, 0.96e-12, 0.02e-12);
+    CHECK_NEAR(result.rest_offset, 31.6e-12, 0.1e-12);
+    CHECK_NEAR(result.step_response, -step, 0.5e-12);
+}
+
+TEST_CASE(lock_rejects_clean_clock_42_ppm_off)
+{
+    const double drift = 42e-6 / fref;
+    const auto phase = [=](int k) { return 5e-12 + drift * k - (k >= step_cycle ? step : 0.0); };
+    const LockResult result = lock_decision(record(phase, nullptr, step, false), settings(false));
+    CHECK(!result.locked);
+    CHECK(!result.shrinking);
+    CHECK(!result.converged);
+    CHECK_NEAR(result.last_change, 0.168e-12, 1e-18);
+    CHECK_NEAR(result.frequency_error_ppm, -42.0, 0.01);
+}
+
+TEST_CASE(lock_rejects_slow_slip)
+{
+    const auto phase = [](int k) { return 0.02e-12 * k * k - (k >= step_cycle ? step : 0.0); };
+    const LockResult result = lock_decision(record(phase), settings());
+    CHECK(!result.locked);
+    CHECK(!result.shrinking);
+    CHECK(!result.converged);
+}
+
+// A drift below the limit that never shrinks is still a drift.
+TEST_CASE(lock_rejects_steady_drift_above_floor)
+{
+    const auto phase = [](int k) { return 43e-12 + 0.04e-12 * k - (k >= step_cycle ? step : 0.0); };
+    const LockResult result = lock_decision(record(phase), settings());
+    CHECK(result.converged);
+    CHECK(!result.shrinking);
+    CHECK(!result.locked);
+}
+
+// --- Settle and step -----------------------------------------------------
+
+TEST_CASE(lock_settle_before_step)
+{
+    // still walking 1 ps a cycle, then locked after the step
+    const auto walking = [](int k) {
+        return k < step_cycle ? 43e-12 - 1e-12 * (step_cycle - k) : settling(0.15, 43e-12)(k);
+    };
+    const LockResult result = lock_decision(record(walking), settings());
+    CHECK(!result.settled);
+    CHECK(result.locked);
+    CHECK_NEAR(result.settle_last_change, 1e-12, 1e-18);
+    CHECK_NEAR(result.settle_movement, 3e-12, 1e-18);
+
+    // 0.4 ps last, 1.2 ps over three: the total fails alone
+    const auto creeping = [](int k) {
+        return k < step_cycle ? 43e-12 - 0.4e-12 * (step_cycle - k) : settling(0.15, 43e-12)(k);
+    };
+    const LockResult creep = lock_decision(record(creeping), settings());
+    CHECK(!creep.settled);
+    CHECK(creep.settle_last_change < 0.05 * step);
+}
+
+TEST_CASE(lock_needs_the_step)
+{
+    CHECK_THROWS(lock_decision(record(settling(0.15, 43e-12), nullptr, 0.0), settings()),
+                 "reference step at cycle 4 is 0.000 ps, expected 10.000 ps");
+    CHECK_THROWS(lock_decision(record(settling(0.15, 43e-12), nullptr, 7.9e-12), settings()),
+                 "reference step");
+    CHECK_THROWS(lock_decision(record(settling(0.15, 43e-12), nullptr, 12.1e-12), settings()),
+                 "reference step");
+    CHECK(lock_decision(record(settling(0.15, 43e-12), nullptr, 8.1e-12), settings()).locked);
+}
+
+TEST_CASE(lock_fails_on_bad_layout)
+{
+    LockSettings early = settings();
+    early.step_cycle = 3;
+    CHECK_THROWS(lock_decision(record(settling(0.15, 43e-12)), early), "four settle cycles");
+
+    LockSettings late = settings();
+    late.step_cycle = 16;
+    CHECK_THROWS(lock_decision(record(settling(0.15, 43e-12)), late), "must follow the step");
+
+    CHECK_THROWS(lock_decision(record(settling(0.15, 43e-12), nullptr, step, false), settings()),
+                 "needs the tank phase");
+}
+
+// --- Phase near the wrap -------------------------------------------------
+
+// A rest at +/-T_out/2 must not split the changes or the rest point.
+TEST_CASE(lock_rest_across_the_wrap)
+{
+    const double half = 0.5 / (16.0 * fref);
+    const auto phase = [=](int k) {
+        const double e = half + 3e-12 + settling(0.15, 0.0)(k);
+        return e - 2.0 * half * std::ceil(e / (2.0 * half) - 0.5);
+    };
+    const LockResult result = lock_decision(record(phase, nullptr, step, false), settings(false));
+    CHECK(result.locked);
+    CHECK_NEAR(result.rest_phase, -half + 3e-12, 0.2e-12);
+    CHECK_NEAR(result.step_response, -step, 1e-18);
 }

@@ -53,25 +53,6 @@ TEST_CASE(tie_keeps_place_over_missing_edge)
     CHECK_NEAR(peak_to_peak(time_interval_error(edges, frequency)), 3e-12, 1e-18);
 }
 
-// --- Both edges ----------------------------------------------------------
-
-TEST_CASE(jitter_counts_both_edge_sets)
-{
-    const std::vector<double> pattern = displaced_edges({1e-12, -1e-12, 2e-12, -0.5e-12}, 0.0, 64);
-    const std::vector<double> clean = displaced_edges({0.0}, period / 2.0, 64);
-    CHECK_NEAR(deterministic_jitter(pattern, clean, frequency), 3e-12, 1e-18);
-    CHECK_NEAR(deterministic_jitter(clean, pattern, frequency), 3e-12, 1e-18);
-    CHECK_NEAR(deterministic_jitter(clean, clean, frequency), 0.0, 1e-18);
-}
-
-// Falling edges 7 ps late against half a period are a duty error only.
-TEST_CASE(jitter_leaves_out_duty_error)
-{
-    const std::vector<double> rising = displaced_edges({0.0}, 0.0, 64);
-    const std::vector<double> falling = displaced_edges({0.0}, period / 2.0 + 7e-12, 64);
-    CHECK_NEAR(deterministic_jitter(rising, falling, frequency), 0.0, 1e-18);
-}
-
 TEST_CASE(tie_needs_two_edges)
 {
     CHECK_THROWS(time_interval_error({1e-9}, frequency), "needs two crossings");

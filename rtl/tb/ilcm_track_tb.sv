@@ -1,10 +1,16 @@
 // ----------------------------------------------------------------------------
 // ilcm_track_tb.sv    self-checking testbench of the tracking filter
 // ----------------------------------------------------------------------------
+// Every check compares an exact code after a known number of CK4 cycles, so a
+// filter with half or double the loop gain fails. A frame is FRAME = 4 CK4
+// cycles, and BBI reaches the vote two CK4 cycles late through the
+// synchroniser.
 
 `timescale 1ns/1ps
 
 module ilcm_track_tb;
+
+    localparam int FRAME = 4;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -20,11 +26,11 @@ module ilcm_track_tb;
 
     always #8 clk = ~clk;                    // CK4 near 62.5 MHz
 
-    task automatic check(input string name, input bit ok);
-        if (ok) passed++;
+    task automatic check(input string name, input int expected);
+        if (code === 6'(expected)) passed++;
         else begin
             failed++;
-            $display("FAIL %s (code %0d at %0t)", name, code, $time);
+            $display("FAIL %s: code %0d, expected %0d (at %0t)", name, code, expected, $time);
         end
     endtask
 
@@ -33,91 +39,131 @@ module ilcm_track_tb;
         #1;
     endtask
 
+    // Hold loads the preset while the synchroniser fills with the first
+    // decision, so the first frame after release is one-sided.
+    task automatic start(input int preset, input bit decision);
+        hold = 1'b1;
+        code_init = 6'(preset);
+        bbi = decision;
+        cycles(3);
+        hold = 1'b0;
+    endtask
+
+    // ------------------------------------------------------------------------
+    // Reference model for the random case
+    // ------------------------------------------------------------------------
+    // Votes of FRAME synchronised decisions, one step towards their sign at
+    // the frame's end, held at the rails.
+    int model_code;
+    int model_votes;
+    int model_phase;
+    bit model_pipe[2];
+
+    task automatic model_clock();
+        model_votes += model_pipe[1] ? 1 : -1;
+        if (model_phase == FRAME - 1) begin
+            if (model_votes > 0 && model_code < 63) model_code++;
+            else if (model_votes < 0 && model_code > 0) model_code--;
+            model_votes = 0;
+            model_phase = 0;
+        end else
+            model_phase++;
+        model_pipe[1] = model_pipe[0];
+        model_pipe[0] = bbi;
+    endtask
+
     // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
     int seed = 7;
-    int last_code;
-    int last_move;
-    int steps;
-    bit rate_ok;
+    int settled;
 
     initial begin
         // reset value
         #1 rst_n = 1'b0;
         #2;
-        check("reset to mid code", code == 6'd32);
+        check("reset to mid code", 32);
 
         // preset load
         rst_n = 1'b1;
-        cycles(3);
-        check("hold loads the preset", code == 6'd20);
+        start(20, 1'b1);
+        check("hold loads the preset", 20);
 
-        // fast core counts up, one step a frame
-        hold = 1'b0;
-        bbi  = 1'b1;
-        cycles(2 + 4 * 5);
-        check("ones raise the code", code > 6'd20);
-        check("at most one step a frame", code <= 6'd26);
+        // fast core: one step up at the end of every frame
+        cycles(FRAME - 1);
+        check("no step before the first frame ends", 20);
+        cycles(1);
+        check("one step after one frame of ones", 21);
+        cycles(4 * FRAME);
+        check("five steps after five frames of ones", 25);
 
-        // slow core counts down
+        // slow core: the first frame holds two old and two new decisions
         bbi = 1'b0;
-        cycles(2 + 4 * 12);
-        check("zeros lower the code", code < 6'd20);
+        cycles(FRAME);
+        check("a tied frame holds the code", 25);
+        cycles(11 * FRAME);
+        check("eleven steps after eleven frames of zeros", 14);
 
-        // dither holds the code
-        last_code = code;
-        for (int i = 0; i < 64; i++) begin
+        // three ones in four: up a step a frame
+        start(40, 1'b1);
+        for (int i = 0; i < 6 * FRAME; i++) begin
+            bbi = (i % FRAME) != 1;
+            cycles(1);
+        end
+        check("a majority of ones steps once a frame", 46);
+
+        // alternate decisions hold the code exactly
+        // The toggling starts under hold, so every frame sees two of each.
+        hold = 1'b1;
+        code_init = 6'd30;
+        for (int i = 0; i < 3; i++) begin
             bbi = ~bbi;
             cycles(1);
         end
-        check("alternate decisions hold the code",
-              (code >= last_code - 1) && (code <= last_code + 1));
-
-        // top rail
-        hold = 1'b1;
-        code_init = 6'd61;
-        cycles(2);
         hold = 1'b0;
-        bbi  = 1'b1;
-        cycles(2 + 4 * 8);
-        check("code holds at 63", code == 6'd63);
+        for (int i = 0; i < 16 * FRAME; i++) begin
+            bbi = ~bbi;
+            cycles(1);
+        end
+        check("alternate decisions hold the code", 30);
 
-        // bottom rail
-        hold = 1'b1;
-        code_init = 6'd2;
-        cycles(2);
-        hold = 1'b0;
-        bbi  = 1'b0;
-        cycles(2 + 4 * 8);
-        check("code holds at 0", code == 6'd0);
+        // rails
+        start(61, 1'b1);
+        cycles(2 * FRAME);
+        check("two steps to the top rail", 63);
+        cycles(6 * FRAME);
+        check("code holds at 63", 63);
 
-        // random decisions never move faster than a step a frame
-        hold = 1'b1;
-        code_init = 6'd32;
-        cycles(2);
-        hold = 1'b0;
-        rate_ok = 1'b1;
-        last_code = code;
-        last_move = 0;
-        steps = 0;
+        start(2, 1'b0);
+        cycles(2 * FRAME);
+        check("two steps to the bottom rail", 0);
+        cycles(6 * FRAME);
+        check("code holds at 0", 0);
+
+        // random decisions against the model
+        start(32, 1'b1);
+        model_code = 32;
+        model_votes = 0;
+        model_phase = 0;
+        model_pipe[0] = 1'b1;
+        model_pipe[1] = 1'b1;
+        settled = 1;
         for (int i = 0; i < 400; i++) begin
             bbi = ($urandom(seed) % 3) != 0;
+            model_clock();
             cycles(1);
-            if (code != last_code) begin
-                if (code > last_code + 1 || code < last_code - 1) rate_ok = 1'b0;
-                if (steps > 0 && i - last_move < 4) rate_ok = 1'b0;
-                last_move = i;
-                steps++;
-                last_code = code;
-            end
+            if (code !== 6'(model_code)) settled = 0;
         end
-        check("random decisions move a step a frame at most", rate_ok && steps > 0);
+        check("random decisions follow the model", model_code);
+        if (settled == 0) begin
+            failed++;
+            $display("FAIL random decisions: code left the model during the run");
+        end
 
         // asynchronous reset in the middle of a frame
         #3 rst_n = 1'b0;
         #1;
-        check("reset acts without a clock", code == 6'd32);
+        check("reset acts without a clock", 32);
 
         $display("%0d passed, %0d failed", passed, failed);
         if (failed != 0) $fatal(1, "tracking filter testbench failed");
