@@ -8,7 +8,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 RTL        := rtl/ilcm_track.sv
 RTL_TB     := rtl/tb/ilcm_track_tb.sv
 
-.PHONY: all build loop test test-rtl lint-rtl signoff pending plots clean
+.PHONY: all build loop test test-rtl lint-rtl signoff pending plots crossings clean
 
 all: build loop
 
@@ -50,6 +50,12 @@ signoff:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# ------------------------------------------------------------------------
+# Block benches at the corner crossings, outside CI
+# ------------------------------------------------------------------------
+crossings: build
+	bash benches/crossings.sh
 
 # ------------------------------------------------------------------------
 # Plots (gnuplot), committed under doc/plots

@@ -19,4 +19,6 @@ for bench_dir in "$out"/spec/*/; do
                 if (runs) printf "%-10s %10.1f %6d\n", bench, total, runs
                 else      printf "%-10s %10s %6s\n", bench, "not recorded", "-"
             }'
-done
+done | tee "$out/cpu_time.txt"
+awk 'NR > 0 && $2 ~ /^[0-9.]+$/ { total += $2; runs += $3 }
+     END { printf "%-10s %10.1f %6d\n", "total", total, runs }' "$out/cpu_time.txt"

@@ -3,7 +3,8 @@ knob DAC transfer and settling
 * dac.sp    knob DAC transfer and settling testbench
 * ------------------------------------------------------------------------
 
-.option method=trap noinit
+* Newton needs a few hundred iterations at the cold corners.
+.option method=trap noinit itl1=500
 
 * ------------------------------------------------------------------------
 * Supply and bias
@@ -44,11 +45,13 @@ Br2      r2     0      v = {vdd} * bit(v(band), 2)
 Br1      r1     0      v = {vdd} * bit(v(band), 1)
 Br0      r0     0      v = {vdd} * bit(v(band), 0)
 
-* logic output stage
+* Logic output stage. The nfets are 0.5 um long because a minimum-length
+* nfet held at zero Vds fails Newton's test at ff, -40 C, and the direct
+* operating point below must not depend on the stimulus.
 .subckt drv in out vdd
-Xn1      mid    in     0      0      sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+Xn1      mid    in     0      0      sky130_fd_pr__nfet_01v8 w=1.3  l=0.5  ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xp1      mid    in     vdd    vdd    sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
-Xn2      out    mid    0      0      sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+Xn2      out    mid    0      0      sky130_fd_pr__nfet_01v8 w=1.3  l=0.5  ad=0.377 as=0.377 pd=3.18 ps=3.18
 Xp2      out    mid    vdd    vdd    sky130_fd_pr__pfet_01v8 w=1.0  l=0.15 ad=0.29  as=0.29  pd=2.58 ps=2.58
 Cw       out    0      5f
 .ends drv
@@ -76,11 +79,49 @@ Cwr      vfb    0      15f
 Xrf      vfb    vfbi   0      sky130_fd_pr__res_high_po_0p35 l=18.3
 Xcf      vfbi   0      sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Vkb      kb     0      0.32
-Xk1      kb     vfbi   kb     0      sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=10 as=10 pd=44 ps=44
-Xk2      kb     vfbi   kb     0      sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=10 as=10 pd=44 ps=44
+Xk1      kb     vfbi   kb     0      sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=12.5 as=12.5 pd=55 ps=55
+Xk2      kb     vfbi   kb     0      sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=12.5 as=12.5 pd=55 ps=55
 
 .control
 set num_threads=1
+
+* ------------------------------------------------------------------------
+* Direct operating points
+* ------------------------------------------------------------------------
+* Newton runs from the initial guess alone, with no gmin or source
+* stepping and no transient fallback, so a point that does not converge
+* stops the run with an error and leaves no vector behind.
+optran 1 0 0 0 0 0
+let opcount = 0
+let opdone = 0
+foreach bandv 0.5 8.5 15.5
+  foreach codev 0.5 32.5 63.5
+    alter vband dc = $bandv
+    alter vcode dc = $codev
+    op
+    let opcount = opcount + 1
+    let vop = v(vfb)
+    if length(vop) = 1
+      let opdone = opdone + 1
+    end
+    echo "direct op at band $bandv code $codev: vfb = $&vop"
+    destroy
+  end
+end
+setplot const
+let opdirect = opdone / opcount
+echo "op_direct = $&opdirect"
+if opdirect < 1
+  echo "dac: a direct operating point failed, no further figures"
+  quit 1
+end
+alter vband dc = 0
+alter vcode dc = 0
+
+* The sweep and the transient below continue from the direct points with
+* ngspice's usual fallbacks, since a DC sweep's first point can fail at
+* ss, -40 C even where the same point's op converges directly.
+optran 1 1 1 100n 10u 0
 
 * ------------------------------------------------------------------------
 * Transfer at bands 0 and 15

@@ -36,12 +36,15 @@ Ven      en      0       pwl(0 {vdd} {8*tref} {vdd} {8*tref+100p} 0)
 * Device under test and loads
 * ------------------------------------------------------------------------
 
-Xdut     vdd 0 vbn vbp ref en inj cks0 ck4 ilcm_inj
+Xdut     vdd 0 vbn vbp ref en ct vpw inj cks0 ck4 ilcm_inj
 
-* injection switch of the core, channel and p-well at CT, and its wire
-Vct      ct      0       1.2
-Xsw      ct      inj     ct      ct      sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=6 as=6 pd=26 ps=26
-Cinj     inj     0       10f
+* Injection switch of the core at the crossing, with its wire. CT and the
+* p-well stand at their levels in the core, one LVT Vgs below VDD and 0.7 of
+* that.
+Vct      ct      0       {vdd-0.73}
+Vpw      vpw     0       {0.7*(vdd-0.73)}
+Xsw      ct      inj     ct      vpw     sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2 as=2 pd=9 ps=9
+Cinj     inj     0       8f
 
 * divider replica input: two TSPC-stage gates
 Xl1n     l1      cks0    0       0       sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -86,6 +89,14 @@ meas tran ck4_1    when v(ck4)=$&v50 rise=1 td=$&tp
 meas tran ck4_2    when v(ck4)=$&v50 rise=2 td=$&tp
 meas tran idd      avg i(vdd) from=$&t3 to=$&t7
 
+* driver nodes against the rails
+meas tran drive_lo min v(inj) from=$&t3 to=$&t7
+meas tran drive_hi max v(inj) from=$&t3 to=$&t7
+meas tran en_lo    min v(xdut.early_n) from=$&t3 to=$&t7
+meas tran en_hi    max v(xdut.early_n) from=$&t3 to=$&t7
+meas tran late_lo  min v(xdut.late) from=$&t3 to=$&t7
+meas tran late_hi  max v(xdut.late) from=$&t3 to=$&t7
+
 * ------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------
@@ -100,17 +111,35 @@ let lag    = (inj_up - t4)*1e12
 let duty   = 100*(cks_dn - cks_up)/tp
 let ck4    = 1e-6/(ck4_2 - ck4_1)
 let supply = -idd*1e6
+let lowest = drive_lo
+if en_lo lt lowest
+  let lowest = en_lo
+end
+if late_lo lt lowest
+  let lowest = late_lo
+end
+let highest = drive_hi
+if en_hi gt highest
+  let highest = en_hi
+end
+if late_hi gt highest
+  let highest = late_hi
+end
+let under  = -1000*lowest
+let over   = 1000*(highest - v(vdd)[0])
 
-echo "inj.width_ps = $&width"
-echo "inj.cks0_offset_ps = $&offset"
-echo "inj.rise_ps = $&rise"
-echo "inj.fall_ps = $&fall"
-echo "inj.top_v = $&top"
-echo "inj.disabled_mv = $&off_mv"
-echo "inj.delay_ps = $&lag"
-echo "inj.cks0_duty_pct = $&duty"
-echo "inj.ck4_mhz = $&ck4"
-echo "inj.supply_ua = $&supply"
+echo "width_ps = $&width"
+echo "cks0_offset_ps = $&offset"
+echo "rise_ps = $&rise"
+echo "fall_ps = $&fall"
+echo "top_v = $&top"
+echo "disabled_mv = $&off_mv"
+echo "delay_ps = $&lag"
+echo "cks0_duty_pct = $&duty"
+echo "ck4_mhz = $&ck4"
+echo "supply_ua = $&supply"
+echo "driver_under_mv = $&under"
+echo "driver_over_mv = $&over"
 rusage time
 .endc
 

@@ -2,11 +2,8 @@
 # ------------------------------------------------------------------------
 # loop.sh    closed loop on transistors at one corner
 # ------------------------------------------------------------------------
-# Picks the band and code nearest 16 fref from the corner's own tuning, then
-# runs the whole ilcm_top deck with the tracking filter in d_cosim and prints
-# lock, spur, deterministic jitter and analog power from the last 16
-# reference cycles. LOOP_BEHAV lists blocks to replace by their bring-up
-# models in benches/behav (bring-up only; its figures are never sign-off).
+# LOOP_BEHAV lists blocks to replace by their bring-up models in
+# benches/behav (bring-up only, never a sign-off figure).
 
 set -euo pipefail
 
@@ -27,12 +24,12 @@ measure=$root/build/measure/ilcm_measure
 # ------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------
-settle_cycles=12          # start-up, injection lock, lock-state choice
-run_cycles=32             # after the phase error is applied
-window_cycles=16          # read over the last 16
-phase_error_ps=30
-tune_stop=12e-9           # free-running core, read from 6 ns
-tune_from=6e-9
+settle_cycles=6           # aligned start, lock-state choice, settle
+run_cycles=32             # after the phase step
+window_cycles=16          # judged over the last 16
+step_ps=10
+start_ps=3000             # free-running start-up before the first edge
+ref_edge_ps=43            # stim edge to REF pad at VDD/2: half the 75 ps ramp, 50 ohm into the pad
 
 fail() { echo "loop: $*" >&2; exit 1; }
 
@@ -64,9 +61,9 @@ done
 # ------------------------------------------------------------------------
 # Deck pieces
 # ------------------------------------------------------------------------
-# deck_head BAND CODE INJEN: the top level with its loads and held levels
+# deck_head BAND INJEN: the top level with its loads and held levels
 deck_head() {
-    local band=$1 code=$2 injen=$3
+    local band=$1 injen=$2
     cat <<EOF
 * potter-ilcm loop bench, corner ${SIGNOFF_CORNER:-?}
 .include $SIGNOFF_HEADER
@@ -74,8 +71,11 @@ deck_head() {
 .include $root/circuits/ilcm_top.spice
 .option method=trap
 .option klu
-.option reltol=5e-4 chgtol=1e-16
 .option interp=0
+* The DAC reaches its operating point directly only within 500 iterations.
+* Where the whole deck has none (ff), optran falls back to 200 ns of
+* transient with the sources on, instead of the default 10 us.
+.option itl1=500
 
 Vdd     vdda  0  {vdd}
 Xtop    vdda 0 ref injen b3 b2 b1 b0 c5 c4 c3 c2 c1 c0 pol slip byp
@@ -117,34 +117,39 @@ code_sources() {
 }
 
 # ------------------------------------------------------------------------
-# Tuning near the target
+# Tuning near the target, injection off
 # ------------------------------------------------------------------------
+# Band runs choose a band only and use 50 steps a cycle, which reads up
+# to 0.13% low. Code runs use the loop's own 200 steps a cycle.
 tune_count=0
 declare -A tuned
 
-# tune BAND CODE [INJEN REF_PERIOD STOP FROM]: core frequency in Hz into
-# $freq, by default free-running with the injection off
+# tune BAND CODE STEPS: free-running frequency in Hz into $freq
 tune() {
-    local band=$1 code=$2 injen=${3:-0} ref_period=${4:-$period}
-    local stop=${5:-$tune_stop} from=${6:-$tune_from}
-    local key="$1/$2/$injen" name
+    local band=$1 code=$2 steps=$3
+    local key="$band/$code/$steps" name stop from step
     if [ -n "${tuned[$key]:-}" ]; then
         freq=${tuned[$key]}
         return
     fi
     tune_count=$((tune_count + 1))
-    name=$run_dir/tune_b${band}_c${code}_i${injen}
+    name=$run_dir/tune_b${band}_c${code}_s${steps}
+    step=$(awk -v p="$period" -v n="$steps" 'BEGIN { printf "%.4e", p / 16 / n }')
+    stop=5e-9
+    from=3e-9
+    [ "$steps" -lt 200 ] && { stop=4e-9; from=2.5e-9; }
     {
-        deck_head "$band" "$code" "$injen"
+        deck_head "$band" 0
         code_sources "$code"
-        echo "Vref    refsrc 0  pulse(0 {vdd} 0.25n 75p 75p {$ref_period/2-75p} $ref_period)"
+        echo "Vref    refsrc 0  0"
         cat <<EOF
 .control
 set num_threads=1
+optran 1 1 1 5n 200n 0
 set wr_singlescale
 set wr_vecnames
 save v(xtop.outp) v(xtop.outn)
-tran 5p $stop 0 5p
+tran $step $stop 0 $step
 rusage time
 wrdata $name.txt v(xtop.outp) v(xtop.outn)
 .endc
@@ -159,38 +164,34 @@ EOF
     [ -n "$value" ] || fail "no frequency from $name.txt"
     tuned[$key]=$value
     freq=$value
+    echo "loop: tuning band $band code $code at $steps steps a cycle: $value Hz" >&2
 }
 
-# band from code 32, then the code from the band's own slope. BAND up lowers
-# the frequency by about 1.1% a band, CODE up by about 0.033% a code.
 error_of() { awk -v f="$1" -v t="$target" 'BEGIN { printf "%.6e", (f - t) / t }'; }
+
+# band from code 32, about 1.1% a band, up in BAND lowers the frequency.
+# The band runs' trapezoidal error, (2 pi / 50)^2 / 12, is taken out first.
 band=8
 for _ in 1 2 3; do
-    tune "$band" 32
+    tune "$band" 32 50
+    freq=$(awk -v f="$freq" 'BEGIN { w = 2 * 3.14159265 / 50; printf "%.6e", f / (1 - w * w / 12) }')
     next=$(awk -v e="$(error_of "$freq")" -v b="$band" 'BEGIN {
         n = b + int(e / 0.011 + (e < 0 ? -0.5 : 0.5)); if (n < 0) n = 0; if (n > 15) n = 15; print n }')
     [ "$next" -eq "$band" ] && break
     band=$next
 done
-tune "$band" 32
+
+# code from the band's own slope, about 0.033% a code, up in CODE lowers it
+tune "$band" 32 200
 f32=$freq
 code=$(awk -v e="$(error_of "$f32")" 'BEGIN {
     c = 32 + int(e / 0.00033 + (e < 0 ? -0.5 : 0.5)); if (c < 0) c = 0; if (c > 63) c = 63; print c }')
-for _ in 1 2; do
-    [ "$code" -eq 32 ] && break
-    tune "$band" "$code"
-    next=$(awk -v f="$freq" -v g="$f32" -v t="$target" -v c="$code" 'BEGIN {
-        slope = (f - g) / (c - 32); if (slope == 0) { print c; exit }
-        n = c + int((t - f) / slope + ((t - f) / slope < 0 ? -0.5 : 0.5))
-        if (n < 0) n = 0; if (n > 63) n = 63; print n }')
-    [ "$next" -eq "$code" ] && break
-    code=$next
-done
+[ "$code" -ne 32 ] && tune "$band" "$code" 200
 best_code=32
-best_error=$(error_of "$f32" | awk '{ print ($1 < 0 ? -$1 : $1) }')
+best_error=1
 for key in "${!tuned[@]}"; do
-    IFS=/ read -r key_band key_code key_injen <<< "$key"
-    [ "$key_band" -eq "$band" ] && [ "$key_injen" -eq 0 ] || continue
+    IFS=/ read -r key_band key_code key_steps <<< "$key"
+    [ "$key_band" -eq "$band" ] && [ "$key_steps" -eq 200 ] || continue
     error=$(error_of "${tuned[$key]}" | awk '{ print ($1 < 0 ? -$1 : $1) }')
     if awk -v e="$error" -v b="$best_error" 'BEGIN { exit !(e < b) }'; then
         best_error=$error
@@ -198,96 +199,151 @@ for key in "${!tuned[@]}"; do
     fi
 done
 code=$best_code
-tune "$band" "$code"
-f_free=$freq
+f_free=${tuned[$band/$code/200]}
 
-# Pull of the injection. The pulse's kick has a part that does not depend on
-# the tank phase (the amplitude dip and its recovery), which moves the core
-# even when locked. With the reference 1.93% off, the injection phase steps
-# by 0.31 of a half period each cycle, so the phase-dependent part averages
-# out over 12 cycles and the rest is that pull. The code is then moved so
-# that the pulled frequency, not the free one, sits at 16 fref.
-pull_period=$(awk -v p="$period" 'BEGIN { printf "%.6e", p / 1.0193 }')
-pull_stop=$(awk -v p="$pull_period" 'BEGIN { printf "%.4e", 2e-9 + 13 * p }')
-pull_from=$(awk -v p="$pull_period" 'BEGIN { printf "%.4e", 2e-9 + p }')
-tune "$band" "$code" 1 "$pull_period" "$pull_stop" "$pull_from"
-f_pulled=$freq
-code_slope=$(awk -v a="${tuned[$band/32/0]}" -v b="${tuned[$band/0/0]:-}" -v c="${tuned[$band/63/0]:-}" -v k="$code" -v f="$f_free" 'BEGIN {
-    slope = -0.00036 * f
-    if (k != 32) slope = (f - a) / (k - 32)
-    print slope }')
-code=$(awk -v c="$code" -v f="$f_pulled" -v t="$target" -v s="$code_slope" 'BEGIN {
-    n = c + int((t - f) / s + ((t - f) / s < 0 ? -0.5 : 0.5)); if (n < 0) n = 0; if (n > 63) n = 63; print n }')
+# ------------------------------------------------------------------------
+# Injection transfer at the chosen band and code
+# ------------------------------------------------------------------------
+inject_dir=$run_dir/inject
+mkdir -p "$inject_dir"
+SIGNOFF_DIR=$inject_dir INJECT_BAND=$band INJECT_CODE=$code \
+    bash "$root/benches/inject.sh" > "$inject_dir/figures.txt" 2> "$inject_dir/stderr.txt" \
+    || fail "injection transfer failed, see $inject_dir"
+inject_figure() {
+    local value
+    value=$(awk -v name="$1" '$1 == name && $2 == "=" { print $3 }' "$inject_dir/figures.txt")
+    [ -n "$value" ] || fail "injection transfer printed no $1"
+    echo "$value"
+}
+theta_lock_ps=$(inject_figure theta_lock_ps)
+steepest_ps=$(inject_figure steepest_ps)
+pulse_delay_ps=$(inject_figure pulse_delay_ps)
+inj_level=$(inject_figure inj_level_v)
+beta=$(inject_figure beta)
+c_over_a=$(inject_figure c_over_a)
 
 # ------------------------------------------------------------------------
 # Loop run
 # ------------------------------------------------------------------------
+# The first edge comes ALIGN_PS before a rising tank crossing, so that the
+# pulse centre lands theta_lock before that crossing.
 period_ps=$(awk -v p="$period" 'BEGIN { printf "%.4f", p * 1e12 }')
+align_ps=$(awk -v a="$theta_lock_ps" -v d="$pulse_delay_ps" -v r="$ref_edge_ps" \
+    'BEGIN { printf "%.3f", a + d + r }')
 cat > "$run_dir/loop_params.svh" <<EOF
 \`define PERIOD_PS      $period_ps
 \`define CODE_INIT      $code
 \`define SETTLE_CYCLES  $settle_cycles
-\`define PHASE_ERROR_PS $phase_error_ps
+\`define STEP_PS        $step_ps
+\`define START_PS       $start_ps
+\`define ALIGN_PS       $align_ps
+\`define TSTEP_PS       $(awk -v p="$period_ps" 'BEGIN { printf "%.6f", p / 3200 }')
 EOF
 iverilog -g2012 -I "$run_dir" -o "$run_dir/loop_stim" \
     "$root/rtl/ilcm_track.sv" "$root/benches/loop_stim.sv" \
     > "$run_dir/iverilog.log" 2>&1 || fail "iverilog failed, see $run_dir/iverilog.log"
 
+cycles=$((settle_cycles + run_cycles))
 step_time=$(awk -v p="$period" 'BEGIN { printf "%.4e", p / 16 / 200 }')
-stop_time=$(awk -v p="$period" -v n=$((settle_cycles + run_cycles)) 'BEGIN { printf "%.4e", (n + 1.5) * p }')
+stop_time=$(awk -v p="$period" -v s="$start_ps" -v n="$cycles" \
+    'BEGIN { printf "%.4e", s * 1e-12 + (n + 2.2) * p }')
 {
-    deck_head "$band" "$code" 1
+    deck_head "$band" 1
     cat <<EOF
 
 * bench logic: reference, lock-state choice, tracking filter
 .model logic_in   adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
+.model tank_in    adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 .model logic_out  dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 .model ref_out    dac_bridge(out_low=0 out_high={vdd} t_rise=75p t_fall=75p)
 .model stim       d_cosim simulation="ivlng" sim_args=["$run_dir/loop_stim"] delay=1e-12
+
+* bench probe of the tank, draws no current
+Btank   tankd 0  v=v(xtop.outp)-v(xtop.outn)
+Atank   [tankd] [tank_d] tank_in
+
 Ain     [xtop.cks xtop.d16i bbi ck4] [cks_d d16i_d bbi_d ck4_d] logic_in
-Astim   [cks_d d16i_d bbi_d ck4_d] [ref_d hold_d c5_d c4_d c3_d c2_d c1_d c0_d] stim
+Astim   [tank_d cks_d d16i_d bbi_d ck4_d] [ref_d hold_d c5_d c4_d c3_d c2_d c1_d c0_d] stim
 Aref    [ref_d] [refsrc] ref_out
-Acode   [c5_d c4_d c3_d c2_d c1_d c0_d] [c5 c4 c3 c2 c1 c0] logic_out
+Acode   [c5_d c4_d c3_d c2_d c1_d c0_d] [c5_l c4_l c3_l c2_l c1_l c0_l] logic_out
 Ahold   [hold_d] [hold] logic_out
+
+* The bridges have no digital value at the operating point, so the code
+* pins hold the preset until 2 ns, when the bench logic already drives it.
+EOF
+    for bit in 5 4 3 2 1 0; do
+        echo "Bc$bit    c$bit    0  v = time < 2n ? $(( (code >> bit) & 1 ))*$vdd : v(c${bit}_l)"
+    done
+    cat <<EOF
 
 .control
 set num_threads=1
+optran 1 1 1 5n 200n 0
 set wr_singlescale
 set wr_vecnames
-save v(lanep) v(lanen) v(ref) i(vdd) v(xtop.outp) v(xtop.outn) v(xtop.ct) v(xtop.inj)
-+ v(xtop.cks) v(xtop.d16i) v(xtop.vfb) v(bbi) v(hold) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
+save v(lanep) v(lanen) v(ref) i(vdd) v(xtop.outp) v(xtop.outn) v(xtop.inj)
++ v(xtop.cks) v(xtop.d16i) v(bbi) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 tran $step_time $stop_time 0 $step_time
 rusage time
 wrdata $run_dir/loop.txt v(lanep) v(lanen) v(ref) i(vdd) v(xtop.outp) v(xtop.outn)
-+ v(xtop.ct) v(xtop.inj) v(xtop.cks) v(xtop.d16i) v(xtop.vfb) v(bbi) v(hold)
-+ v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
++ v(xtop.inj) v(xtop.cks) v(xtop.d16i) v(bbi) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
 .endc
 .end
 EOF
 } > "$run_dir/loop.sp"
-( cd "$run_dir" && ngspice -b loop.sp > loop.log 2>&1 ) || fail "loop run failed, see $run_dir/loop.log"
-[ -s "$run_dir/loop_events.txt" ] || fail "bench logic wrote no events"
 
+# progress, one line a reference cycle
+( cd "$run_dir" && ngspice -b loop.sp > loop.log 2>&1 ) &
+spice=$!
+shown=0
+while kill -0 "$spice" 2> /dev/null; do
+    sleep 10
+    [ -f "$run_dir/loop_events.txt" ] || continue
+    now=$(awk '$1 == "cycle" { n = $2 } END { print n + 0 }' "$run_dir/loop_events.txt")
+    [ "$now" -gt "$cycles" ] && now=$cycles
+    if [ "$now" -gt "$shown" ]; then
+        echo "loop: reference cycle $now of $cycles" >&2
+        shown=$now
+    fi
+done
+wait "$spice" || fail "loop run failed, see $run_dir/loop.log"
+[ -s "$run_dir/loop_events.txt" ] || fail "bench logic wrote no events"
+grep -q '^error' "$run_dir/loop_events.txt" && fail "$(grep '^error' "$run_dir/loop_events.txt")"
+grep -q '^t0_ps' "$run_dir/loop_events.txt" || fail "the run ended before the phase step"
+
+# ------------------------------------------------------------------------
+# Checks and figures
+# ------------------------------------------------------------------------
 t0=$(awk '$1 == "t0_ps" { printf "%.6e", $2 * 1e-12 }' "$run_dir/loop_events.txt")
-[ -n "$t0" ] || fail "no t0 in loop_events.txt"
+t_end=$(awk -v t="$t0" -v p="$period" -v n="$run_cycles" 'BEGIN { printf "%.6e", t + n * p }')
+for probe in "v(xtop.d16i) $((run_cycles - 2))" "v(xtop.cks) $((run_cycles - 2))" "v(bbi) 1"; do
+    read -r column count <<< "$probe"
+    "$measure" edges --wave "$run_dir/loop.txt" --col "$column" --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
+        --from "$t0" --to "$t_end" --min "$count" > /dev/null \
+        || fail "$column has fewer than $count edges after the step"
+done
 
 "$measure" loop --wave "$run_dir/loop.txt" --pos "v(lanep)" --neg "v(lanen)" \
-    --fref "$fref" --t0 "$t0" --cycles "$run_cycles" --window "$window_cycles" \
-    --initial-error "${phase_error_ps}e-12" --supply "i(vdd)" --vdd "$vdd" \
-    --phase-csv "$run_dir/phase.csv" > "$run_dir/figures.txt" \
+    --ref "v(ref)" --ref-level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
+    --fref "$fref" --cycles "$cycles" --window "$window_cycles" \
+    --step-cycle "$settle_cycles" --step "${step_ps}e-12" \
+    --tank-pos "v(xtop.outp)" --tank-neg "v(xtop.outn)" --inj "v(xtop.inj)" --inj-level "$inj_level" \
+    --steepest "${steepest_ps}e-12" \
+    --code "v(c5),v(c4),v(c3),v(c2),v(c1),v(c0)" --code-level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
+    --supply "i(vdd)" --vdd "$vdd" --phase-csv "$run_dir/phase.csv" > "$run_dir/figures.txt" \
     || fail "measurement failed on $run_dir/loop.txt"
 
-# ------------------------------------------------------------------------
-# Figures
-# ------------------------------------------------------------------------
-awk '$1 == "locked" || $1 == "spur_dbc" || $1 == "dj_ps" ||
-     $1 == "freq_error_ppm" || $1 == "phase_spread_ps" || $1 == "rest_phase_ps" ||
-     $1 == "spur_low_dbc" || $1 == "spur_high_dbc"' "$run_dir/figures.txt"
+grep -v ' = ' "$run_dir/figures.txt" >&2 || true
+awk '$2 == "=" && $1 != "power_mw"' "$run_dir/figures.txt"
 awk '$1 == "power_mw" { print "power_analog_mw = " $3 }' "$run_dir/figures.txt"
+settled=$(awk '$1 == "settled" { print $3 }' "$run_dir/figures.txt")
+[ "$settled" = "1" ] || fail "the settle had not converged before the step (see the cycle lines)"
+
 echo "band = $band"
 echo "code_start = $code"
 awk -v f="$f_free" -v t="$target" 'BEGIN { printf "free_error_pct = %.4f\n", 100 * (f - t) / t }'
 echo "tuning_runs = $tune_count"
-awk -v f="$f_pulled" -v g="$f_free" 'BEGIN { printf "pull_pct = %.4f\n", 100 * (f - g) / g }'
-
+awk -v lock="$theta_lock_ps" '$1 == "tank_rest_ps" { printf "toff_ps = %.3f\n", $3 - lock }' "$run_dir/figures.txt"
+echo "inj_beta = $beta"
+echo "inj_c_over_a = $c_over_a"
 awk '$1 == "half_periods" { print "lock_state_half_periods = " $2 }' "$run_dir/loop_events.txt"

@@ -1,20 +1,21 @@
 // ----------------------------------------------------------------------------
 // loop_stim.sv    loop bench reference, lock-state choice and filter
 // ----------------------------------------------------------------------------
-// Bench logic around the IP's tracking filter. It makes the reference, and
-// after the settling cycles it delays the reference once by whole half
-// output periods, so that CKS lands on the D16I edge the divider already
-// has, plus the starting phase error. That stands in for ALIGN, which the
-// sequencer will do through POL and SLIP.
+// The first reference edge is placed on the free-running tank so that the
+// first pulse lands on the transfer's lock point, which keeps the settle
+// short. The bench then picks the divider's lock state itself by delaying
+// the reference once by whole half output periods, which stands in for
+// ALIGN until the sequencer exists.
 
 `timescale 1ps/1fs
 `include "loop_params.svh"
 
 module ilcm_loop_stim (
-    input  wire [3:0] in_bits,               // cks d16i bbi ck4
+    input  wire [4:0] in_bits,               // tank cks d16i bbi ck4
     output wire [7:0] out_bits               // ref hold code[5:0]
 );
 
+    wire tank = in_bits[4];
     wire cks  = in_bits[3];
     wire d16i = in_bits[2];
     wire bbi  = in_bits[1];
@@ -39,20 +40,36 @@ module ilcm_loop_stim (
         .code      (code)
     );
 
-    // The preset drives CODE while the filter is held, so the operating point
-    // and the DAC's slow full-scale settling start at the preset code.
-    wire [5:0] code_out = hold ? 6'd`CODE_INIT : code;
+    // CODE moves on the next time-step grid point after the filter's CK4
+    // edge, for the same reason as the reference edges.
+    reg  [5:0] code_grid = `CODE_INIT;
+    real       code_wait;
+
+    always @(code) begin
+        code_wait = ($rtoi($realtime / `TSTEP_PS) + 1) * `TSTEP_PS - $realtime;
+        #(code_wait) code_grid = code;
+    end
+
+    wire [5:0] code_out = hold ? 6'd`CODE_INIT : code_grid;
 
     assign out_bits = {ref_clock, hold, code_out};
 
     // ------------------------------------------------------------------------
-    // D16I against CKS
+    // Tank period and D16I against CKS
     // ------------------------------------------------------------------------
-    real t_cks = 0.0;
-    real offset = 0.0;
+    real t_tank     = 0.0;
+    real tank_period = 0.0;
+    real t_cks      = 0.0;
+    real offset     = -1.0;
+
+    always @(posedge tank) begin
+        if (t_tank > 0.0)
+            tank_period = $realtime - t_tank;
+        t_tank = $realtime;
+    end
 
     always @(posedge cks) t_cks = $realtime;
-    always @(posedge d16i) offset = $realtime - t_cks;
+    always @(posedge d16i) if (t_cks > 0.0) offset = $realtime - t_cks;
 
     // ------------------------------------------------------------------------
     // Reference
@@ -60,29 +77,59 @@ module ilcm_loop_stim (
     integer cycle = 0;
     integer steps;
     integer events;
+    real    first_edge;
     real    shift;
 
     initial begin
         events = $fopen("loop_events.txt", "w");
-        #(period / 4.0);
+
+        // first edge on the free-running tank
+        #(`START_PS);
+        @(posedge tank);
+        if (tank_period < half_out || tank_period > 4.0 * half_out) begin
+            $fdisplay(events, "error tank period %.3f ps", tank_period);
+            $fflush(events);
+            $finish;
+        end
+        // Edges sit on the time-step grid, because a bridge event a hair
+        // away from a time point stops the transient (time step too small).
+        first_edge = t_tank - `ALIGN_PS;
+        while (first_edge < $realtime + 20.0)
+            first_edge = first_edge + tank_period;
+        first_edge = $rtoi(first_edge / `TSTEP_PS + 0.5) * `TSTEP_PS;
+        $fdisplay(events, "tank_period_ps %.4f", tank_period);
+        $fdisplay(events, "first_edge_ps %.3f", first_edge);
+        $fflush(events);
+        #(first_edge - $realtime);
+
         forever begin
             ref_clock = 1'b1;
             cycle = cycle + 1;
+            $fdisplay(events, "cycle %0d %.3f", cycle, $realtime);
             if (cycle == `SETTLE_CYCLES + 1) begin
                 hold = 1'b0;
                 $fdisplay(events, "t0_ps %.3f", $realtime);
-                $fflush(events);
             end
+            $fflush(events);
+
             #(period / 2.0);
             ref_clock = 1'b0;
-            if (cycle == `SETTLE_CYCLES) begin
+            if (cycle == 2) begin
+                if (offset < 0.0) begin
+                    $fdisplay(events, "error no D16I edge after CKS");
+                    $fflush(events);
+                    $finish;
+                end
                 steps = $rtoi(offset / half_out + 0.5) % 32;
-                shift = steps * half_out + `PHASE_ERROR_PS;
+                shift = steps * half_out;
                 $fdisplay(events, "offset_ps %.3f", offset);
                 $fdisplay(events, "half_periods %0d", steps);
-                $fdisplay(events, "shift_ps %.3f", shift);
                 $fflush(events);
                 #(period / 2.0 + shift);
+            end else if (cycle == `SETTLE_CYCLES) begin
+                $fdisplay(events, "step_ps %.3f", `STEP_PS);
+                $fflush(events);
+                #(period / 2.0 + `STEP_PS);
             end else begin
                 #(period / 2.0);
             end

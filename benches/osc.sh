@@ -8,6 +8,10 @@
 # and the core runs with VFB held at those values. The core's own 20 kohm
 # and 1 pF filter sets the impedance that the knob switches see, and two
 # transients of core and DAC together check the swap (dac_check_pct).
+#
+# Every measure is preset to a value it cannot return and checked after it
+# runs, because a failed .meas keeps its old value. A failed measure counts
+# in sim_failures, and any count fails the bench.
 
 set -euo pipefail
 
@@ -18,6 +22,106 @@ set -euo pipefail
 run_dir=$SIGNOFF_DIR
 fail() { echo "osc: $*" >&2; exit 1; }
 command -v ngspice >/dev/null || fail "ngspice not found"
+
+# ------------------------------------------------------------------------
+# Device stress
+# ------------------------------------------------------------------------
+# Every MOS and well diode of ilcm_osc, nested cells included, is read from
+# the netlist. Per transient the largest gate-to-terminal voltage and the
+# most forward bulk junction of each device go into oxnow and jfnow.
+stress_lines=$run_dir/stress.lines
+stress_save=$run_dir/stress.save
+stress_names=$run_dir/stress.names
+awk -v cell=ilcm_osc -v instance=xosc \
+    -v nets="vdd 0 vbn outp outn ct vpw inj vfb band3 band2 band1 band0" \
+    -v savefile="$stress_save" -v namefile="$stress_names" '
+function node(name, map, prefix,    key) {
+    key = prefix SUBSEP tolower(name)
+    if (key in map) return map[key]
+    if (tolower(name) == "0" || tolower(name) == "gnd") return "0"
+    return "v(" prefix tolower(name) ")"
+}
+
+function larger(target, first, second) {
+    printf "let first = %s\n", first
+    printf "let second = %s\n", second
+    printf "let %s = (first + second + abs(first - second))/2\n", target
+}
+
+function walk(cell, prefix, map,    i, n, f, k, model, pins, name, p, childmap, d, g, s, b, idx) {
+    if (!(cell in start)) { print "osc: no subcircuit " cell > "/dev/stderr"; bad = 1; return }
+    for (i = start[cell]; i < stop[cell]; i++) {
+        n = split(lines[i], f, " ")
+        if (f[1] !~ /^[xX]/) continue
+        for (k = n; k >= 2; k--) if (f[k] !~ /=/) break
+        model = tolower(f[k])
+        pins = k - 2
+        name = prefix tolower(f[1])
+        if (model ~ /^sky130_fd_pr__(special_)?[np]fet/) {
+            d = node(f[2], map, prefix); g = node(f[3], map, prefix)
+            s = node(f[4], map, prefix); b = node(f[5], map, prefix)
+            idx = devices++
+            names[idx] = name
+            larger("oxgate", "vecmax(abs(" g " - " s "))", "vecmax(abs(" g " - " d "))")
+            larger("oxnow[" idx "]", "oxgate", "vecmax(abs(" g " - " b "))")
+            if (model ~ /pfet/)
+                larger("jfnow[" idx "]", "vecmax(" d " - " b ")", "vecmax(" s " - " b ")")
+            else
+                larger("jfnow[" idx "]", "vecmax(" b " - " d ")", "vecmax(" b " - " s ")")
+            saved[d]; saved[g]; saved[s]; saved[b]
+        } else if (model ~ /^sky130_fd_pr__.*diode/) {
+            d = node(f[2], map, prefix); s = node(f[3], map, prefix)
+            idx = devices++
+            names[idx] = name
+            printf "let jfnow[%d] = vecmax(%s - %s)\n", idx, d, s
+            saved[d]; saved[s]
+        } else if (model ~ /^sky130_fd_pr__(res|cap)/) {
+            continue
+        } else if (model in start) {
+            split(ports[model], p, " ")
+            delete childmap
+            for (k = 1; k <= pins; k++) childmap[name "." SUBSEP p[k]] = node(f[k + 1], map, prefix)
+            walk(model, name ".", childmap)
+        } else {
+            print "osc: unknown device " f[1] " (" model ") in " cell > "/dev/stderr"
+            bad = 1
+        }
+    }
+}
+
+# joined continuation lines, no comments
+{
+    sub(/[;$].*/, "")
+    if ($0 ~ /^\*/ || $0 ~ /^[ \t]*$/) next
+    if ($0 ~ /^\+/) { lines[count - 1] = lines[count - 1] " " substr($0, 2); next }
+    lines[count++] = $0
+}
+
+END {
+    for (i = 0; i < count; i++) {
+        n = split(lines[i], f, " ")
+        if (tolower(f[1]) == ".subckt") {
+            current = tolower(f[2])
+            start[current] = i + 1
+            ports[current] = ""
+            for (k = 3; k <= n; k++) if (f[k] !~ /=/) ports[current] = ports[current] " " tolower(f[k])
+        }
+        if (tolower(f[1]) == ".ends") stop[current] = i
+    }
+
+    split(ports[cell], p, " ")
+    split(nets, q, " ")
+    for (k = 1; k in p; k++) top[instance "." SUBSEP p[k]] = (q[k] == "0" ? "0" : "v(" q[k] ")")
+    walk(cell, instance ".", top)
+
+    line = "save v(outp) v(outn) v(xosc.gp) v(ct) i(vdd)"
+    for (x in saved) if (x != "0" && index(line, " " x) == 0) line = line " " x
+    print line > savefile
+    for (k = 0; k < devices; k++) print k, names[k] > namefile
+    if (devices == 0) bad = 1
+    exit bad
+}' "$SIGNOFF_NETLIST" > "$stress_lines" || fail "no device list for the stress figures"
+devices=$(wc -l < "$stress_names")
 
 # ------------------------------------------------------------------------
 # Points
@@ -79,7 +183,7 @@ core() {
     cat <<'EOF'
 
 * core and coil
-Xosc     vdd 0 vbn outp outn ct inj vfb band3 band2 band1 band0  ilcm_osc
+Xosc     vdd 0 vbn outp outn ct vpw inj vfb band3 band2 band1 band0  ilcm_osc
 Xcoil    outp outn ct                                            ilcm_coil
 
 * divider clock pair and AC-coupled buffer input, 20 fF each a side
@@ -164,11 +268,13 @@ set allcodes = ( 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 2
 * ------------------------------------------------------------------------
 * DAC output
 * ------------------------------------------------------------------------
-let vfb0 = vector(64)
-let vfb15 = vector(64)
-let vfbc0 = vector(16)
-let vfbc32 = vector(16)
-let vfbc63 = vector(16)
+* vector(N) holds 0 to N-1, so every table starts at -1, which no point
+* can leave.
+let vfb0 = vector(64)*0 - 1
+let vfb15 = vector(64)*0 - 1
+let vfbc0 = vector(16)*0 - 1
+let vfbc32 = vector(16)*0 - 1
+let vfbc63 = vector(16)*0 - 1
 save v(vfb) v(vdd)
 EOF
     echo "tran 1n ${stop_ns}n"
@@ -181,6 +287,7 @@ EOF
     while read -r band code at; do
         [ -n "$band" ] || continue
         echo "setplot \$dacplot"
+        echo "let vfbpoint = -1"
         echo "meas tran vfbpoint find v(vfb) at=$at"
         echo "set vfbv = \"\$&vfbpoint\""
         echo "setplot const"
@@ -193,6 +300,8 @@ EOF
         esac
     done <<< "$sample_lines"
     cat <<'EOF'
+let failures = failures + (vecmin(vfb0) lt 0) + (vecmin(vfb15) lt 0)
+let failures = failures + (vecmin(vfbc0) lt 0) + (vecmin(vfbc32) lt 0) + (vecmin(vfbc63) lt 0)
 
 * ------------------------------------------------------------------------
 * Check transients with the DAC in place
@@ -201,28 +310,33 @@ EOF
 source check.cir
 save v(outp) v(outn)
 setplot const
-let fdac = vector(2)
+let fdac = vector(2)*0
 let checkrow = 0
 foreach sel 32.5 992.5
   alter vsel dc = $sel
-  tran 5p 12n
+  tran 5p 12n 4n
   let vdiff = v(outp)-v(outn)
-  let tfirst = 0
-  let tlast = 0
-  meas tran tfirst when vdiff=0 rise=1 td=4n
-  meas tran tlast when vdiff=0 rise=26 td=4n
+  let tfirst = -1
+  let tlast = -1
+  meas tran tfirst when vdiff=0 rise=1
+  meas tran tlast when vdiff=0 rise=26
   let fghz = 0
-  if tlast gt tfirst
-    let fghz = 25/(tlast-tfirst)/1e9
+  if tfirst gt 0
+    if tlast gt tfirst
+      let fghz = 25/(tlast-tfirst)/1e9
+    end
   end
   set fv = "$&fghz"
+  set checkplot = "$curplot"
   setplot const
   let fdac[checkrow] = $fv
+  let failures = failures + ($fv le 1)
   let checkrow = checkrow + 1
+  destroy $checkplot
 end
 
 * ------------------------------------------------------------------------
-* Start margin and frequency over bands and codes
+* Start margin, frequency, amplitude and stress over bands and codes
 * ------------------------------------------------------------------------
 * The start margin is small signal at the operating point, before
 * oscillation. The AC current across the tank gives the net differential
@@ -232,23 +346,32 @@ end
 * the coil, the bank and knob switches, the bias resistors and the pair's
 * own gds. The margin is Gneg/Gloss, taken at codes 0, 32 and 63.
 *
-* The frequency comes from a fresh transient for each point, 25 periods
-* counted from 4 ns.
+* Each point then runs a fresh transient, kept from 4 ns on. The frequency
+* counts 25 periods, the amplitude is half the differential peak to peak,
+* and CT is its mean.
 source core.cir
-save v(outp) v(outn) v(xosc.gp) v(ct) i(vdd)
+EOF
+    cat "$stress_save"
+    cat <<EOF
 setplot const
-let margin = vector(48)
-let marginf = vector(48)
+let oxdev = vector($devices)*0
+let jfdev = vector($devices)*0 - 10
+EOF
+    cat <<'EOF'
+let margin = vector(48)*0
+let marginf = vector(48)*0
 let row = 0
-let fend0 = vector(64)
-let fend15 = vector(64)
-let amp0 = vector(64)
-let amp15 = vector(64)
-let fc0 = vector(16)
-let fc32 = vector(16)
-let fc63 = vector(16)
-let ampc = vector(48)
-let arow = 0
+let fend0 = vector(64)*0
+let fend15 = vector(64)*0
+let fc0 = vector(16)*0
+let fc32 = vector(16)*0
+let fc63 = vector(16)*0
+let pband = vector(170)*0 - 1
+let pcode = vector(170)*0 - 1
+let pfreq = vector(170)*0
+let pamp = vector(170)*0
+let pct = vector(170)*0
+let point = 0
 
 let vhold = vfbc32[7]
 alter vhold dc = $&vhold
@@ -314,57 +437,81 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
       op
       let gmpair = @m.xosc.xmp.msky130_fd_pr__nfet_01v8_lvt[gm]
       set gmv = "$&gmpair"
+      set opplot = "$curplot"
       ac lin 201 3e9 5e9
       let ynet = 1/(v(outp)-v(outn))
       let bnet = imag(ynet)
       let gnet = real(ynet)
       let kre = real(v(xosc.gp)/v(outn))
-      let fzero = 0
-      let gzero = 0
-      let kzero = 0
+      let fzero = -1
+      let gzero = -1e9
+      let kzero = -1e9
       meas ac fzero when bnet=0
       meas ac gzero find gnet at=fzero
       meas ac kzero find kre at=fzero
-      let gneg = $gmv*kzero/2
-      let mval = gneg/(gzero + gneg)
-      if fzero eq 0
-        let mval = 0
+      let mval = 0
+      let mfreq = 0
+      if fzero gt 0
+        if gzero gt -1e9
+          if kzero gt -1e9
+            let gneg = $gmv*kzero/2
+            let mval = gneg/(gzero + gneg)
+            let mfreq = fzero
+          end
+        end
       end
       set mv = "$&mval"
-      set fv = "$&fzero"
+      set fv = "$&mfreq"
+      set acplot = "$curplot"
       setplot const
       let margin[row] = $mv
       let marginf[row] = $fv
+      let failures = failures + ($fv le 1)
       let row = row + 1
+      destroy $opplot $acplot
     end
 
-    * frequency and amplitude
-    tran 5p 12n
+    * frequency, amplitude, CT and stress
+    tran 5p 12n 4n
     let vdiff = v(outp)-v(outn)
-    let tfirst = 0
-    let tlast = 0
-    let vpeak = 0
-    meas tran tfirst when vdiff=0 rise=1 td=4n
-    meas tran tlast when vdiff=0 rise=26 td=4n
-    meas tran vpeak max vdiff from=4n to=12n
+    let tfirst = -1
+    let tlast = -1
+    meas tran tfirst when vdiff=0 rise=1
+    meas tran tlast when vdiff=0 rise=26
     let fghz = 0
-    if tlast gt tfirst
-      let fghz = 25/(tlast-tfirst)/1e9
+    if tfirst gt 0
+      if tlast gt tfirst
+        let fghz = 25/(tlast-tfirst)/1e9
+      end
     end
+    let vamp = (vecmax(vdiff) - vecmin(vdiff))/2
+    let ctmean = mean(v(ct))
+EOF
+    cat <<EOF
+    let oxnow = vector($devices)*0
+    let jfnow = vector($devices)*0 - 10
+EOF
+    sed 's/^/    /' "$stress_lines"
+    cat <<'EOF'
     set fv = "$&fghz"
-    set av = "$&vpeak"
+    set av = "$&vamp"
+    set cv = "$&ctmean"
+    set stressplot = "$curplot"
     setplot const
+    let oxdev = (oxdev + {$stressplot}.oxnow + abs(oxdev - {$stressplot}.oxnow))/2
+    let jfdev = (jfdev + {$stressplot}.jfnow + abs(jfdev - {$stressplot}.jfnow))/2
+    let failures = failures + ($fv le 1)
+    let pband[point] = $band
+    let pcode[point] = $code
+    let pfreq[point] = $fv
+    let pamp[point] = $av
+    let pct[point] = $cv
+    let point = point + 1
     if $band = 0
       let fend0[$code] = $fv
-      let amp0[$code] = $av
     end
     if $band = 15
       let fend15[$code] = $fv
-      let amp15[$code] = $av
-    end
-    if $centre = 1
-      let ampc[arow] = $av
-      let arow = arow + 1
     end
     if $code = 0
       let fc0[$band] = $fv
@@ -375,6 +522,7 @@ foreach band 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     if $code = 63
       let fc63[$band] = $fv
     end
+    destroy $stressplot
   end
 end
 
@@ -383,10 +531,10 @@ end
 * ------------------------------------------------------------------------
 setplot const
 
-* a point that did not oscillate or count reads 0
+* every point and every table entry must have been written
+let failures = failures + (point ne 170) + (row ne 48) + (vecmin(pband) lt 0)
 let failures = failures + (vecmin(fend0) le 1) + (vecmin(fend15) le 1)
 let failures = failures + (vecmin(fc0) le 1) + (vecmin(fc32) le 1) + (vecmin(fc63) le 1)
-let failures = failures + (vecmin(fdac) le 1) + (vecmin(marginf) le 1)
 
 let lowend = vecmin(fend15)
 let lowmid = vecmin(fc63)
@@ -423,10 +571,12 @@ let check0 = 100*abs(fdac[0] - fc32[0])/fc32[0]
 let check15 = 100*abs(fdac[1] - fc32[15])/fc32[15]
 let dacchk = (check0 + check15 + abs(check0 - check15))/2
 
-let ampmin = vecmin(ampc)
-let ampmin = (ampmin + vecmin(amp15) - abs(ampmin - vecmin(amp15)))/2
-let ampmax = vecmax(ampc)
-let ampmax = (ampmax + vecmax(amp0) + abs(ampmax - vecmax(amp0)))/2
+let ampmin = vecmin(pamp)
+let ampmax = vecmax(pamp)
+let ctmin = vecmin(pct)
+let ctmax = vecmax(pct)
+let oxmax = vecmax(oxdev)
+let jfmax = vecmax(jfdev)
 
 echo "figure f_low_ghz = $&flow"
 echo "figure f_high_ghz = $&fhigh"
@@ -436,17 +586,30 @@ echo "figure fine_span_pct = $&finespan"
 echo "figure code_step_pct = $&codestep"
 echo "figure start_margin = $&startmargin"
 echo "figure ct_v = $ctv"
+echo "figure ct_min_v = $&ctmin"
+echo "figure ct_max_v = $&ctmax"
 echo "figure core_idd_ma = $iddv"
 echo "figure amp_min_v = $&ampmin"
 echo "figure amp_max_v = $&ampmax"
+echo "figure max_oxide_v = $&oxmax"
+echo "figure max_junction_fwd_v = $&jfmax"
 echo "figure dac_check_pct = $&dacchk"
 echo "figure sim_failures = $&failures"
 
 print fc0 fc32 fc63
 print vfbc0 vfbc32 vfbc63
-print fend0 vfb0 amp0
-print fend15 vfb15 amp15
-print margin marginf ampc
+print fend0 vfb0
+print fend15 vfb15
+print margin marginf
+print pband pcode pfreq pamp pct
+print oxdev jfdev
+EOF
+    while read -r index name; do
+        echo "let stressox = oxdev[$index]"
+        echo "let stressjf = jfdev[$index]"
+        echo "echo \"stress $name oxide \$&stressox junction \$&stressjf\""
+    done < "$stress_names"
+    cat <<'EOF'
 rusage time
 .endc
 
@@ -460,10 +623,18 @@ EOF
 log=$run_dir/osc.log
 ( cd "$run_dir" && ngspice -b dac.cir ) > "$log" 2>&1 || fail "ngspice failed, see $log"
 
+# A control line that fails leaves its vector as it was, so any error fails the bench.
+if grep -Eiq 'error|no such vector|not available' "$log"; then
+    fail "ngspice reported an error, see $log"
+fi
+
 figures=$(sed -n 's/^figure //p' "$log")
 for name in f_low_ghz f_high_ghz bank_step_pct band_overlap_pct fine_span_pct \
-            code_step_pct start_margin ct_v sim_failures; do
+            code_step_pct start_margin ct_v ct_min_v ct_max_v amp_min_v amp_max_v \
+            max_oxide_v max_junction_fwd_v dac_check_pct sim_failures; do
     echo "$figures" | grep -Eq "^$name = -?[0-9]" || fail "no $name in $log"
 done
 echo "$figures"
-echo "$figures" | grep -Eq '^sim_failures = 0(\.0*)?$' || fail "a point did not oscillate, see $log"
+sed -n 's/^stress //p' "$log" | sort -k3 -g -r | head -3 | sed 's/^/osc: largest oxide /' >&2
+sed -n 's/^stress //p' "$log" | sort -k5 -g -r | head -3 | sed 's/^/osc: most forward junction /' >&2
+echo "$figures" | grep -Eq '^sim_failures = 0(\.0*)?$' || fail "a measure failed or a point did not oscillate, see $log"

@@ -5,8 +5,7 @@
 .subckt ilcm_dac VDD VSS VBN VBP CODE5 CODE4 CODE3 CODE2 CODE1 CODE0
 + BAND3 BAND2 BAND1 BAND0 VFB
 
-* BAND and VBP are not used. The knob curves differ between bands in shape,
-* not in a scale that a BAND-weighted string current could follow.
+* VBP is not used.
 
 * ------------------------------------------------------------------------
 * Low-density bias
@@ -33,127 +32,141 @@ XRK      REP    REP    RLV    VSS  sky130_fd_pr__nfet_01v8      w=16 l=0.15 nf=2
 XRL      RLV    RLV    VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  w=4 l=1              ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sets the level, 1.16 V at tt
 
 * ------------------------------------------------------------------------
-* Pin regulator
+* Span current
+* ------------------------------------------------------------------------
+* An LVT follower holds XR at VBN less its own Vgs. The current follows
+* that difference over R, so the span it sets is free of the resistor
+* corner. One device and no loop, so its operating point is defined.
+XVP      GR     GR     VDD    VDD  sky130_fd_pr__pfet_01v8      w=8.4 l=1 nf=7       ad=1.39 as=1.39 pd=11.9 ps=11.9  $ 2.5 uA at tt
+XVN      GR     VBN    XR     VSS  sky130_fd_pr__nfet_01v8_lvt  w=8 l=1 nf=2         ad=1.16 as=2.32 pd=8.58 ps=17.2
+XRR      XR     VSS    VSS    sky130_fd_pr__res_high_po_0p35 l=125  $ 140 kohm
+
+* copy into the sink gate line
+XSP      VSN    GR     VDD    VDD  sky130_fd_pr__pfet_01v8      w=8.4 l=1 nf=7       ad=1.392 as=1.392 pd=11.92 ps=11.92
+XSN      VSN    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=8.4 l=1 nf=7       ad=1.39 as=1.39 pd=11.9 ps=11.9
+XCSN     VSN    VSS    sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF against band-switch kicks
+
+* String foot. XRB carries about half of the string current and ties T0
+* to VSS through a resistor. That half follows T32, which the loop holds
+* nearly flat over the corners, and the sink half follows XR, which
+* rises at ss and falls at ff, so the span narrows at ff as the knob
+* curves ask. The BAND cells add sink current, so the span at band 15 is
+* about 11% wider than at band 0, because the knob gain in %/V falls as
+* the bank adds capacitance. Each cell switches in its drain through a
+* 0.5 um switch, so an off cell rests at VSS.
+XRB      T0     VSS    VSS    sky130_fd_pr__res_high_po_0p35 l=28.7  $ 32 kohm
+XSB      T0     VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=33.6 l=1 nf=28     ad=4.872 as=5.22 pd=41.72 ps=44.7  $ 10 uA at tt
+XSW0     T0     BAND0  SD0    VSS  sky130_fd_pr__nfet_01v8      w=2 l=0.5            ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSC0     SD0    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=1.2 l=2.25         ad=0.348 as=0.348 pd=2.98 ps=2.98  $ long, for a BAND step near 0.75% of span
+XSW1     T0     BAND1  SD1    VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.5            ad=1.16 as=1.16 pd=8.58 ps=8.58
+XSC1     SD1    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=2.4 l=2.25 nf=2    ad=0.348 as=0.696 pd=2.98 ps=5.96
+XSW2     T0     BAND2  SD2    VSS  sky130_fd_pr__nfet_01v8      w=8 l=0.5            ad=2.32 as=2.32 pd=16.6 ps=16.6
+XSC2     SD2    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.8 l=2.25 nf=4    ad=0.696 as=1.044 pd=5.96 ps=8.94
+XSW3     T0     BAND3  SD3    VSS  sky130_fd_pr__nfet_01v8      w=16 l=0.5           ad=4.64 as=4.64 pd=32.6 ps=32.6
+XSC3     SD3    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=9.6 l=2.25 nf=8    ad=1.392 as=1.74 pd=11.92 ps=14.9
+
+* ------------------------------------------------------------------------
+* Top-end loop
 * ------------------------------------------------------------------------
 * XMF is one unit of the output follower at its current density. The
-* loop drives the string at T32 until XMF's source sits on REP, so VFB at
-* code 32 equals REP. XPS sinks what the two halves' currents differ by,
-* about 7 uA at the cold crossings.
+* loop drives the top of the string through the follower XPF until XMF's
+* source sits on REP, so VFB at code 32 equals REP at every band and the
+* string's top end is a low-impedance node.
 XMS      RF     VPL    VDD    VDD  sky130_fd_pr__pfet_01v8      w=4.8 l=1 nf=4       ad=0.696 as=1.04 pd=5.96 ps=8.94  $ 3 uA
 XMF      VSS    T32    RF     RF   sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.5            ad=0.58 as=0.58 pd=4.58 ps=4.58
-XA1      OA1    REP    TL     VSS  sky130_fd_pr__nfet_01v8_lvt  w=8 l=2              ad=2.32 as=2.32 pd=16.6 ps=16.6
-XA2      OAO    RF     TL     VSS  sky130_fd_pr__nfet_01v8_lvt  w=8 l=2              ad=2.32 as=2.32 pd=16.6 ps=16.6
+XA1      OA1    REP    TL     VSS  sky130_fd_pr__nfet_01v8_lvt  w=4 l=1              ad=1.16 as=1.16 pd=8.58 ps=8.58  $ at L = 2 the op failed at ss, -40 C
+XA2      OAO    RF     TL     VSS  sky130_fd_pr__nfet_01v8_lvt  w=4 l=1              ad=1.16 as=1.16 pd=8.58 ps=8.58
 XAT      TL     VNL    VSS    VSS  sky130_fd_pr__nfet_01v8      w=6 l=1 nf=5         ad=1.04 as=1.04 pd=8.94 ps=8.94  $ 3.75 uA
 XL1      OA1    OA1    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=2              ad=0.58 as=0.58 pd=4.58 ps=4.58
 XL2      OAO    OA1    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=2              ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCC      OAO    VSS    sky130_fd_pr__cap_mim_m3_1 w=22 l=22  $ 1 pF, dominant pole of the loop
-XPF      VDD    OAO    T32    VSS  sky130_fd_pr__nfet_01v8_lvt  w=4 l=0.5            ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sources into the pin
-XPS      T32    VNL    VSS    VSS  sky130_fd_pr__nfet_01v8      w=32.4 l=1 nf=27     ad=4.87 as=4.87 pd=41.7 ps=41.7  $ 20.25 uA
-
-* ------------------------------------------------------------------------
-* Upper-half current
-* ------------------------------------------------------------------------
-* VBN is held across XRR, so the upper half carries VBN/R and its span
-* does not follow the resistor corner, while the lower half keeps the
-* constant-gm current and its span does. The knob curves ask for both.
-XVA1     GR     VBN    TV     VSS  sky130_fd_pr__nfet_01v8_lvt  w=4 l=1              ad=1.16 as=1.16 pd=8.58 ps=8.58
-XVA2     OV1    XR     TV     VSS  sky130_fd_pr__nfet_01v8_lvt  w=4 l=1              ad=1.16 as=1.16 pd=8.58 ps=8.58
-XVAT     TV     VNL    VSS    VSS  sky130_fd_pr__nfet_01v8      w=6 l=1 nf=5         ad=1.04 as=1.04 pd=8.94 ps=8.94  $ 3.75 uA
-XVL1     OV1    OV1    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=2              ad=0.58 as=0.58 pd=4.58 ps=4.58
-XVL2     GR     OV1    VDD    VDD  sky130_fd_pr__pfet_01v8_lvt  w=2 l=2              ad=0.58 as=0.58 pd=4.58 ps=4.58
-XVP      XR     GR     VDD    VDD  sky130_fd_pr__pfet_01v8      w=8.4 l=1 nf=7       ad=1.39 as=1.39 pd=11.9 ps=11.9  $ 5 uA at tt
-XRR      XR     VSS    VSS    sky130_fd_pr__res_high_po_0p35 l=161.3  $ 180 kohm
-* Miller compensation, its zero nulled near 1/gm of XVP
-XCM      GR     ZM     sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XRZ      ZM     XR     VSS    sky130_fd_pr__res_high_po_0p35 l=13.0
+XPF      VDD    OAO    T63    VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.5 nf=8      ad=5.8 as=7.25 pd=42.3 ps=52.9  $ weak inversion, so OAO keeps its headroom
 
 * ------------------------------------------------------------------------
 * String
 * ------------------------------------------------------------------------
-XST      T63    GR     VDD    VDD  sky130_fd_pr__pfet_01v8      w=32.4 l=1 nf=27     ad=4.87 as=4.87 pd=41.7 ps=41.7  $ 20 uA at tt, follows VBN/R
-XSB      T0     VNL    VSS    VSS  sky130_fd_pr__nfet_01v8      w=32.4 l=1 nf=27     ad=4.87 as=4.87 pd=41.7 ps=41.7  $ 20.25 uA
-
-* Each segment is sized so that one code moves the frequency by the same
-* share on the knob curves of the core (tt, ss, ff at bands 0, 7, 15),
-* with 1.06 % reach each side of code 32 in the worst case.
-XR0      T1     T0     VSS    sky130_fd_pr__res_high_po_2p85 l=4.260
-XR1      T2     T1     VSS    sky130_fd_pr__res_high_po_2p85 l=4.254
-XR2      T3     T2     VSS    sky130_fd_pr__res_high_po_2p85 l=4.135
-XR3      T4     T3     VSS    sky130_fd_pr__res_high_po_2p85 l=4.006
-XR4      T5     T4     VSS    sky130_fd_pr__res_high_po_2p85 l=3.981
-XR5      T6     T5     VSS    sky130_fd_pr__res_high_po_2p85 l=3.975
-XR6      T7     T6     VSS    sky130_fd_pr__res_high_po_2p85 l=3.974
-XR7      T8     T7     VSS    sky130_fd_pr__res_high_po_2p85 l=3.909
-XR8      T9     T8     VSS    sky130_fd_pr__res_high_po_2p85 l=3.805
-XR9      T10    T9     VSS    sky130_fd_pr__res_high_po_2p85 l=3.740
-XR10     T11    T10    VSS    sky130_fd_pr__res_high_po_2p85 l=3.740
-XR11     T12    T11    VSS    sky130_fd_pr__res_high_po_2p85 l=3.735
-XR12     T13    T12    VSS    sky130_fd_pr__res_high_po_2p85 l=3.735
-XR13     T14    T13    VSS    sky130_fd_pr__res_high_po_2p85 l=3.660
-XR14     T15    T14    VSS    sky130_fd_pr__res_high_po_2p85 l=3.590
-XR15     T16    T15    VSS    sky130_fd_pr__res_high_po_2p85 l=3.576
-XR16     T17    T16    VSS    sky130_fd_pr__res_high_po_2p85 l=3.555
-XR17     T18    T17    VSS    sky130_fd_pr__res_high_po_2p85 l=3.481
-XR18     T19    T18    VSS    sky130_fd_pr__res_high_po_2p85 l=3.476
-XR19     T20    T19    VSS    sky130_fd_pr__res_high_po_2p85 l=3.476
-XR20     T21    T20    VSS    sky130_fd_pr__res_high_po_2p85 l=3.401
-XR21     T22    T21    VSS    sky130_fd_pr__res_high_po_2p85 l=3.288
-XR22     T23    T22    VSS    sky130_fd_pr__res_high_po_2p85 l=3.267
-XR23     T24    T23    VSS    sky130_fd_pr__res_high_po_2p85 l=3.267
-XR24     T25    T24    VSS    sky130_fd_pr__res_high_po_2p85 l=3.262
-XR25     T26    T25    VSS    sky130_fd_pr__res_high_po_2p85 l=3.173
-XR26     T27    T26    VSS    sky130_fd_pr__res_high_po_2p85 l=3.089
-XR27     T28    T27    VSS    sky130_fd_pr__res_high_po_2p85 l=3.084
-XR28     T29    T28    VSS    sky130_fd_pr__res_high_po_2p85 l=3.084
-XR29     T30    T29    VSS    sky130_fd_pr__res_high_po_2p85 l=3.074
-XR30     T31    T30    VSS    sky130_fd_pr__res_high_po_2p85 l=2.980
-XR31     T32    T31    VSS    sky130_fd_pr__res_high_po_2p85 l=2.896
-XR32     T33    T32    VSS    sky130_fd_pr__res_high_po_2p85 l=2.265
-XR33     T34    T33    VSS    sky130_fd_pr__res_high_po_2p85 l=2.247
-XR34     T35    T34    VSS    sky130_fd_pr__res_high_po_2p85 l=2.243
-XR35     T36    T35    VSS    sky130_fd_pr__res_high_po_2p85 l=2.248
-XR36     T37    T36    VSS    sky130_fd_pr__res_high_po_2p85 l=2.243
-XR37     T38    T37    VSS    sky130_fd_pr__res_high_po_2p85 l=2.234
-XR38     T39    T38    VSS    sky130_fd_pr__res_high_po_2p85 l=2.217
-XR39     T40    T39    VSS    sky130_fd_pr__res_high_po_2p85 l=2.197
-XR40     T41    T40    VSS    sky130_fd_pr__res_high_po_2p85 l=2.192
-XR41     T42    T41    VSS    sky130_fd_pr__res_high_po_2p85 l=2.192
-XR42     T43    T42    VSS    sky130_fd_pr__res_high_po_2p85 l=2.192
-XR43     T44    T43    VSS    sky130_fd_pr__res_high_po_2p85 l=2.149
-XR44     T45    T44    VSS    sky130_fd_pr__res_high_po_2p85 l=2.145
-XR45     T46    T45    VSS    sky130_fd_pr__res_high_po_2p85 l=2.145
-XR46     T47    T46    VSS    sky130_fd_pr__res_high_po_2p85 l=2.141
-XR47     T48    T47    VSS    sky130_fd_pr__res_high_po_2p85 l=2.073
-XR48     T49    T48    VSS    sky130_fd_pr__res_high_po_2p85 l=1.988
-XR49     T50    T49    VSS    sky130_fd_pr__res_high_po_2p85 l=1.925
-XR50     T51    T50    VSS    sky130_fd_pr__res_high_po_2p85 l=1.925
-XR51     T52    T51    VSS    sky130_fd_pr__res_high_po_2p85 l=1.925
-XR52     T53    T52    VSS    sky130_fd_pr__res_high_po_2p85 l=1.926
-XR53     T54    T53    VSS    sky130_fd_pr__res_high_po_2p85 l=1.904
-XR54     T55    T54    VSS    sky130_fd_pr__res_high_po_2p85 l=1.862
-XR55     T56    T55    VSS    sky130_fd_pr__res_high_po_2p85 l=1.820
-XR56     T57    T56    VSS    sky130_fd_pr__res_high_po_2p85 l=1.811
-XR57     T58    T57    VSS    sky130_fd_pr__res_high_po_2p85 l=1.808
-XR58     T59    T58    VSS    sky130_fd_pr__res_high_po_2p85 l=1.807
-XR59     T60    T59    VSS    sky130_fd_pr__res_high_po_2p85 l=1.808
-XR60     T61    T60    VSS    sky130_fd_pr__res_high_po_2p85 l=1.830
-XR61     T62    T61    VSS    sky130_fd_pr__res_high_po_2p85 l=1.830
-XR62     T63    T62    VSS    sky130_fd_pr__res_high_po_2p85 l=1.775
+* Graded against the core's knob sweeps (tt, ss, ff at bands 0, 8, 15)
+* for the least worst-case step at 1.04% reach each side of code 32.
+XR0      T1     T0     VSS    sky130_fd_pr__res_high_po_2p85 l=3.468
+XR1      T2     T1     VSS    sky130_fd_pr__res_high_po_2p85 l=3.411
+XR2      T3     T2     VSS    sky130_fd_pr__res_high_po_2p85 l=3.353
+XR3      T4     T3     VSS    sky130_fd_pr__res_high_po_2p85 l=3.297
+XR4      T5     T4     VSS    sky130_fd_pr__res_high_po_2p85 l=3.243
+XR5      T6     T5     VSS    sky130_fd_pr__res_high_po_2p85 l=3.191
+XR6      T7     T6     VSS    sky130_fd_pr__res_high_po_2p85 l=3.130
+XR7      T8     T7     VSS    sky130_fd_pr__res_high_po_2p85 l=3.080
+XR8      T9     T8     VSS    sky130_fd_pr__res_high_po_2p85 l=3.041
+XR9      T10    T9     VSS    sky130_fd_pr__res_high_po_2p85 l=3.008
+XR10     T11    T10    VSS    sky130_fd_pr__res_high_po_2p85 l=2.992
+XR11     T12    T11    VSS    sky130_fd_pr__res_high_po_2p85 l=2.926
+XR12     T13    T12    VSS    sky130_fd_pr__res_high_po_2p85 l=2.851
+XR13     T14    T13    VSS    sky130_fd_pr__res_high_po_2p85 l=2.809
+XR14     T15    T14    VSS    sky130_fd_pr__res_high_po_2p85 l=2.778
+XR15     T16    T15    VSS    sky130_fd_pr__res_high_po_2p85 l=2.764
+XR16     T17    T16    VSS    sky130_fd_pr__res_high_po_2p85 l=2.761
+XR17     T18    T17    VSS    sky130_fd_pr__res_high_po_2p85 l=2.746
+XR18     T19    T18    VSS    sky130_fd_pr__res_high_po_2p85 l=2.732
+XR19     T20    T19    VSS    sky130_fd_pr__res_high_po_2p85 l=2.722
+XR20     T21    T20    VSS    sky130_fd_pr__res_high_po_2p85 l=2.720
+XR21     T22    T21    VSS    sky130_fd_pr__res_high_po_2p85 l=2.690
+XR22     T23    T22    VSS    sky130_fd_pr__res_high_po_2p85 l=2.662
+XR23     T24    T23    VSS    sky130_fd_pr__res_high_po_2p85 l=2.637
+XR24     T25    T24    VSS    sky130_fd_pr__res_high_po_2p85 l=2.607
+XR25     T26    T25    VSS    sky130_fd_pr__res_high_po_2p85 l=2.585
+XR26     T27    T26    VSS    sky130_fd_pr__res_high_po_2p85 l=2.567
+XR27     T28    T27    VSS    sky130_fd_pr__res_high_po_2p85 l=2.553
+XR28     T29    T28    VSS    sky130_fd_pr__res_high_po_2p85 l=2.550
+XR29     T30    T29    VSS    sky130_fd_pr__res_high_po_2p85 l=2.536
+XR30     T31    T30    VSS    sky130_fd_pr__res_high_po_2p85 l=2.521
+XR31     T32    T31    VSS    sky130_fd_pr__res_high_po_2p85 l=2.507
+XR32     T33    T32    VSS    sky130_fd_pr__res_high_po_2p85 l=2.493
+XR33     T34    T33    VSS    sky130_fd_pr__res_high_po_2p85 l=2.480
+XR34     T35    T34    VSS    sky130_fd_pr__res_high_po_2p85 l=2.467
+XR35     T36    T35    VSS    sky130_fd_pr__res_high_po_2p85 l=2.442
+XR36     T37    T36    VSS    sky130_fd_pr__res_high_po_2p85 l=2.409
+XR37     T38    T37    VSS    sky130_fd_pr__res_high_po_2p85 l=2.377
+XR38     T39    T38    VSS    sky130_fd_pr__res_high_po_2p85 l=2.324
+XR39     T40    T39    VSS    sky130_fd_pr__res_high_po_2p85 l=2.271
+XR40     T41    T40    VSS    sky130_fd_pr__res_high_po_2p85 l=2.220
+XR41     T42    T41    VSS    sky130_fd_pr__res_high_po_2p85 l=2.168
+XR42     T43    T42    VSS    sky130_fd_pr__res_high_po_2p85 l=2.114
+XR43     T44    T43    VSS    sky130_fd_pr__res_high_po_2p85 l=2.068
+XR44     T45    T44    VSS    sky130_fd_pr__res_high_po_2p85 l=2.023
+XR45     T46    T45    VSS    sky130_fd_pr__res_high_po_2p85 l=1.981
+XR46     T47    T46    VSS    sky130_fd_pr__res_high_po_2p85 l=1.939
+XR47     T48    T47    VSS    sky130_fd_pr__res_high_po_2p85 l=1.901
+XR48     T49    T48    VSS    sky130_fd_pr__res_high_po_2p85 l=1.865
+XR49     T50    T49    VSS    sky130_fd_pr__res_high_po_2p85 l=1.832
+XR50     T51    T50    VSS    sky130_fd_pr__res_high_po_2p85 l=1.800
+XR51     T52    T51    VSS    sky130_fd_pr__res_high_po_2p85 l=1.761
+XR52     T53    T52    VSS    sky130_fd_pr__res_high_po_2p85 l=1.736
+XR53     T54    T53    VSS    sky130_fd_pr__res_high_po_2p85 l=1.715
+XR54     T55    T54    VSS    sky130_fd_pr__res_high_po_2p85 l=1.697
+XR55     T56    T55    VSS    sky130_fd_pr__res_high_po_2p85 l=1.683
+XR56     T57    T56    VSS    sky130_fd_pr__res_high_po_2p85 l=1.664
+XR57     T58    T57    VSS    sky130_fd_pr__res_high_po_2p85 l=1.658
+XR58     T59    T58    VSS    sky130_fd_pr__res_high_po_2p85 l=1.657
+XR59     T60    T59    VSS    sky130_fd_pr__res_high_po_2p85 l=1.661
+XR60     T61    T60    VSS    sky130_fd_pr__res_high_po_2p85 l=1.670
+XR61     T62    T61    VSS    sky130_fd_pr__res_high_po_2p85 l=1.674
+XR62     T63    T62    VSS    sky130_fd_pr__res_high_po_2p85 l=1.696
 
 * ------------------------------------------------------------------------
 * Code complements
 * ------------------------------------------------------------------------
-XICN5    CB5    CODE5  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15        ad=0.244 as=0.244 pd=2.26 ps=2.26
+* The nfets are 0.5 um long. At minimum length an nfet held at zero Vds
+* stalls Newton at ff, -40 C, and the operating point is lost.
+XICN5    CB5    CODE5  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=0.5         ad=0.244 as=0.244 pd=2.26 ps=2.26
 XICP5    CB5    CODE5  VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15        ad=0.487 as=0.487 pd=3.94 ps=3.94
-XICN4    CB4    CODE4  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15        ad=0.244 as=0.244 pd=2.26 ps=2.26
+XICN4    CB4    CODE4  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=0.5         ad=0.244 as=0.244 pd=2.26 ps=2.26
 XICP4    CB4    CODE4  VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15        ad=0.487 as=0.487 pd=3.94 ps=3.94
-XICN3    CB3    CODE3  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15        ad=0.244 as=0.244 pd=2.26 ps=2.26
+XICN3    CB3    CODE3  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=0.5         ad=0.244 as=0.244 pd=2.26 ps=2.26
 XICP3    CB3    CODE3  VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15        ad=0.487 as=0.487 pd=3.94 ps=3.94
-XICN2    CB2    CODE2  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15        ad=0.244 as=0.244 pd=2.26 ps=2.26
+XICN2    CB2    CODE2  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=0.5         ad=0.244 as=0.244 pd=2.26 ps=2.26
 XICP2    CB2    CODE2  VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15        ad=0.487 as=0.487 pd=3.94 ps=3.94
-XICN1    CB1    CODE1  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15        ad=0.244 as=0.244 pd=2.26 ps=2.26
+XICN1    CB1    CODE1  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=0.5         ad=0.244 as=0.244 pd=2.26 ps=2.26
 XICP1    CB1    CODE1  VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15        ad=0.487 as=0.487 pd=3.94 ps=3.94
-XICN0    CB0    CODE0  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=0.15        ad=0.244 as=0.244 pd=2.26 ps=2.26
+XICN0    CB0    CODE0  VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=0.5         ad=0.244 as=0.244 pd=2.26 ps=2.26
 XICP0    CB0    CODE0  VDD    VDD  sky130_fd_pr__pfet_01v8      w=1.68 l=0.15        ad=0.487 as=0.487 pd=3.94 ps=3.94
 
 * ------------------------------------------------------------------------

@@ -2,7 +2,7 @@
 * ilcm_inj.spice    injection pulse, sampler clock and logic clock
 * ------------------------------------------------------------------------
 
-.subckt ilcm_inj VDD VSS VBN VBP REF INJEN INJ CKS0 CK4
+.subckt ilcm_inj VDD VSS VBN VBP REF INJEN CT VPW INJ CKS0 CK4
 
 * ------------------------------------------------------------------------
 * Receiver
@@ -62,7 +62,7 @@ Xe3p   early   early_2 VDD     VDD  sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 a
 Xcp    centre_r ref_b  VDD     VDD  sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xcm    centre_r nbias  centre_t VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.3 nf=2 ad=1.09 as=2.17 pd=8.08 ps=16.2
 Xcs    centre_t ref_b  VSS     VSS  sky130_fd_pr__nfet_01v8 w=2.625 l=0.15 ad=0.761 as=0.761 pd=5.83 ps=5.83
-Xcd    centre_r VSS    VSS     VSS  sky130_fd_pr__nfet_01v8 w=14.5 l=0.15 nf=2 ad=2.1 as=4.21 pd=15.1 ps=30.2
+Xcd    centre_r VSS    VSS     VSS  sky130_fd_pr__nfet_01v8 w=11.3 l=0.15 nf=2 ad=1.64 as=3.28 pd=12.2 ps=24.6
 Cwcr   centre_r VSS    1f
 Xc1n   centre_1 centre_r VSS   VSS  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xc1p   centre_1 centre_r VDD   VDD  sky130_fd_pr__pfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38
@@ -71,10 +71,10 @@ Xc2p   centre_2 centre_1 VDD   VDD  sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.04
 Xc3n   centre  centre_2 VSS    VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xc3p   centre  centre_2 VDD    VDD  sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6
 
-* late, first stage: 253 uA source, sets the pulse width
+* late, first stage: 300 uA source, sets the 110 ps pulse width
 Xlp    late_r  ref_b   VDD     VDD  sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xlm    late_r  nbias   late_t  VSS  sky130_fd_pr__nfet_01v8 w=7.6 l=0.3 ad=2.2 as=2.2 pd=15.8 ps=15.8
-Xls    late_t  ref_b   VSS     VSS  sky130_fd_pr__nfet_01v8 w=2.66 l=0.15 ad=0.771 as=0.771 pd=5.9 ps=5.9
+Xlm    late_r  nbias   late_t  VSS  sky130_fd_pr__nfet_01v8 w=9.1 l=0.3 nf=2 ad=1.32 as=2.64 pd=7.13 ps=14.3
+Xls    late_t  ref_b   VSS     VSS  sky130_fd_pr__nfet_01v8 w=3.18 l=0.15 ad=0.924 as=0.924 pd=3.76 ps=3.76
 Cwlr   late_r  VSS     1f
 Xl1n   late_1  late_r  VSS     VSS  sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xl1p   late_1  late_r  VDD     VDD  sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.6 ps=18.6
@@ -111,7 +111,7 @@ Xdbp   late    late_n  VDD     VDD  sky130_fd_pr__pfet_01v8 w=17 l=0.15 ad=4.93 
 Cwen   early_n VSS     2f
 Cwla   late    VSS     2f
 
-* 44 um stack: 30 ps 20-80% rise into the 24 um switch gate and its wire
+* 44 um stack into the 8 um switch gate and its wire
 Xina   INJ     early_n VSS     VSS  sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 Xinb   INJ     late    VSS     VSS  sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.6 ps=24.6
 Xinc   INJ     early_n inj_k   VDD  sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.8 as=12.8 pd=88.6 ps=88.6
@@ -133,8 +133,10 @@ Xckc   CKS0    centre_n cks_k  VDD  sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.8 
 Xckd   cks_k   VSS     VDD     VDD  sky130_fd_pr__pfet_01v8 w=44 l=0.15 ad=12.8 as=12.8 pd=88.6 ps=88.6
 Cwck   CKS0    VSS     3f
 
-* switch-gate replica: the core's injection switch, its channel held off
-Xckl   VDD     CKS0    VDD     VSS  sky130_fd_pr__nfet_01v8_lvt w=24 l=0.15 nf=4 ad=6 as=6 pd=26 ps=26
+* Replica of the injection switch at the crossing: channel on CT and body
+* on the core's p-well, with the switch's 5 fF of wire.
+XR     CT      CKS0    CT      VPW  sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=2 as=2 pd=9 ps=9
+Cwrep  CKS0    VSS     5f
 
 * ------------------------------------------------------------------------
 * Logic clock divider

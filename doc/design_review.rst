@@ -177,3 +177,217 @@ concerns a part that is still listed as not built.
        clocked without the reference (PCLK or D64).
      - Not built yet. The rule stands in the sequencer's pending row, with
        a logic bench case.
+
+4. Review of the first cut
+==========================
+
+The first transistor-level cut was read as a designer reads it, with short
+runs of the divider bench, DC runs of the injection switch and the
+measurement command on made-up waveforms, and the tt loop was run again.
+The findings and their fixes are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The lock decision took the phase spread about the window's own mean
+       and allowed 100 ppm, so a clean clock 42 ppm off with no injection
+       read locked.
+     - Serious
+     - The decision of the plan: over the last 16 cycles, between code
+       changes, the phase change per cycle shrinks and ends below
+       0.05 ps, and the tank's rest point lies within 15 ps of the
+       injection transfer's steepest point. The applied step must be seen
+       on the first cycle.
+     - Known-answer cases in ``measure/tests/test_lock.cpp`` (42 ppm clean
+       clock, a core 16 ppm beyond its lock range, a slow slip, beta 0.15
+       after a 10 ps step, a settled lock with one code of dither). The
+       loop bench at tt, ss and ff.
+   * - F2
+     - dj was one peak-to-peak over 16 reference periods, so drift and
+       settling counted as jitter.
+     - Serious
+     - dj is the peak-to-peak TIE within each reference period against the
+       ideal 16 fref grid from that period's reference edge, the worst
+       period of the window.
+     - ``measure/tests/test_tie.cpp``: a 42 ppm clock with no sawtooth
+       gives 0.17 ps, a 4 ps sawtooth gives 4 ps, and the worst period is
+       picked in both orders.
+   * - F3
+     - The injection switch sat at threshold at the crossing (its gate
+       drive was a PMOS Vsg against an LVT NMOS threshold) and conducted
+       near the peaks, so c nearly equalled A at ss and beta fell to 0.07.
+     - Serious
+     - The centre tap is a diode-connected LVT NMOS from VDD, so the
+       switch's gate drive at the crossing is that diode's own Vgs at the
+       core's current density. The switch shares the diode's p-well, held
+       below the troughs. The gate pulse is narrowed and flat-topped so
+       that the gate sets a 55 to 75 ps window (``doc/notes/inj-design.md``).
+     - ``benches/inject.sh`` fits c, A, beta, the lock range and the dip
+       from 16 or more injection phases at tt, ss and ff, with the
+       project's own rows inj_beta, inj_c_over_a, inj_dip and inj_window.
+   * - F4
+     - CKS did not track D16I: 3.0 ps apart at ss on the divider bench
+       alone, unequal loads at the top level, and a replica gate with
+       channel and body at the rails.
+     - Serious
+     - The replica switch's channel sits on CT and its body on the core's
+       p-well. D16I and CKS carry equal loads at the top level, and the
+       divider's replica path is driven at the tank's amplitude.
+     - ``benches/div.sp`` prints the CKS offset at every corner, and the
+       loop bench prints the tank's rest point against the transfer's
+       lock point at every corner.
+   * - F5
+     - Every operating point of the DAC needed gmin stepping, the whole
+       deck had none at ff, and the step was 0.0385 to 0.0423% without
+       BAND scaling.
+     - Serious
+     - A defined state for each of the DAC's loops, one string end on a
+       low-impedance node, and the string current scaled by BAND.
+     - ``benches/dac.sp`` fails unless the operating point is reached by a
+       direct .op. The osc bench reads code_step through the codes, and
+       the loop runs at ff.
+   * - F6
+     - POL switched the /2's clock asynchronously (a runt of about 122 ps)
+       and SLIP passed one minimum TSPC stage and moved D16I by two output
+       periods.
+     - Serious
+     - POL is retimed to a known phase of the /2, SLIP passes two
+       synchronising stages and moves D16I by one output period.
+     - ``benches/div.sp``: POL both ways at 8 tank phases and SLIP 8 times,
+       all 32 states reached, narrowest clock pulse printed.
+   * - F7
+     - The loop bench did not check that D16I, CKS and BBI toggle or that
+       the step was applied, ``ilcm_measure freq`` passed a waveform that
+       ended early, and osc.sh read measures without presetting them.
+     - Serious
+     - The loop bench fails on a missing edge, on a step not within 20%,
+       and on a settle that has not converged. ``freq`` fails on a window
+       the waveform does not cover. osc.sh presets every measure.
+     - ``measure/tests/test_cli.cpp`` (truncated waveform, missing edge),
+       the loop bench's own checks.
+   * - F8
+     - At 1.07 to 1.45 V differential peak the knob's switch nodes swung
+       below ground and the knob switch's gate saw 2.1 V.
+     - Serious
+     - Amplitude near 1.0 V and the knob's switch nodes near 0.5 V.
+     - The osc bench prints the largest oxide voltage and the most forward
+       junction at tt, ss and ff.
+   * - F9
+     - The tracking filter's bench checked inequalities, so the filter at
+       half its loop gain passed.
+     - Serious
+     - The bench checks exact codes after a known number of frames.
+     - ``rtl/tb/ilcm_track_tb.sv``, tried on copies at half and double
+       gain, which fail.
+   * - F10
+     - The divider bench's speed search failed a point on purpose without
+       declaring it, so its run was void under signoff.
+     - Serious
+     - The measures of the search that may fail are declared (may_fail).
+     - ``signoff sim signoff/ilcm.toml div`` at tt, ss and ff.
+   * - F11
+     - The pulse width followed the constant-gm current, 85 to 172 ps over
+       corners and crossings.
+     - Serious
+     - The width current mixes the constant-gm current with a current that
+       falls with temperature, and a 2-bit trim covers process.
+     - ``benches/inject.sh`` prints the width at every corner (project row
+       inj_width), and ``make crossings`` at the crossings.
+   * - F12
+     - The coil's halves were not coupled, so the common-mode inductance
+       was 1.25 nH instead of about 0.31 nH.
+     - Minor
+     - The halves are coupled with k = 0.6.
+     - ``benches/inject.sh`` prints the CT ripple.
+   * - F13
+     - The loop deck needed reltol=5e-4 chgtol=1e-16, because the transient
+       stopped at the injection switch's p-well junction.
+     - Minor
+     - The p-well is held below the troughs, so no drain junction of the
+       switch conducts, and the decks run at default tolerances.
+     - Every bench and the loop run at default tolerances.
+   * - F14
+     - Figures without a bench: beta of 0.36 and 0.07 came from runs that
+       no bench kept.
+     - Minor
+     - The injection bench is the figure source, and each pending reason
+       quotes its run's own figure.
+     - ``signoff/pending``.
+   * - F15
+     - The tt loop did not finish within its 40 minutes on a shared machine.
+       The deck needed more than 30 CPU minutes.
+     - Serious
+     - The loop bench starts the reference on the free-running tank at the
+       transfer's lock point, so the settle is eight cycles instead of a
+       pull-in, tunes the band at 50 steps a cycle and the code at 200, and
+       runs at default tolerances. CI prints each bench's CPU time.
+     - ``benches/cpu_time.sh`` after every CI run. See
+       ``doc/notes/loop-cpu.md`` for what the 32 measured cycles cost.
+   * - F16
+     - The tt loop was still pulling in when its step was applied, and
+       still crept at the end while the code stepped one way.
+     - Serious
+     - A stronger and more even correction, a settle that is checked
+       before the step, and the decision of F1.
+     - The loop bench prints the phase against the reference for every
+       cycle, settle included, and fails when the settle has not
+       converged before the step.
+
+5. Review of the revised plan
+=============================
+
+The revised injection and detector budgets were read again and worked by
+hand. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - AR1
+     - At beta 0.45, toff 2 ps and one code of dither the spur and dj
+       budgets did not close, and c was counted twice.
+     - Serious
+     - c counts once, as the part of toff that no replica follows. beta at
+       most 0.3 and toff at most 1.5 ps give 0.057 rad of drift.
+     - The injection bench's beta row and the loop's rest point against
+       the transfer's lock point, at every corner.
+   * - AR2
+     - A pulse near half a period cannot give a quarter-period window set
+       by the gate.
+     - Serious
+     - The window is budgeted at 55 to 75 ps with the swing included and
+       the gate pulse is shaped to it. The pulse is about 80 ps wide at
+       half height instead of half a period.
+     - ``benches/inject.sh``, row inj_window.
+   * - AR3
+     - A switch much stronger than the tank's admittance, holding the tank
+       for the whole pulse, fails at any size.
+     - Serious
+     - Not used.
+     - No test needed.
+   * - AR4
+     - The first revised lock decision misjudged both ways.
+     - Serious
+     - A 10 ps step, convergence judged between code changes, and the
+       rest point within 15 ps of the steepest point.
+     - ``measure/tests/test_lock.cpp``.
+   * - AR5
+     - Codes from 50 steps a cycle start the core fast, since trapezoidal
+       integration reads up to 0.13% low.
+     - Serious
+     - Every run that sets a code uses 200 steps a cycle. Band runs at 50
+       steps a cycle correct their reading by (2 pi / 50)^2 / 12.
+     - The loop bench's tuning runs. At tt band 7 code 32 read 4002.2 MHz
+       at 50 steps and 4008.5 MHz at 200 steps a cycle.

@@ -31,17 +31,23 @@ awk '
 # ------------------------------------------------------------------------
 # Lock transient
 # ------------------------------------------------------------------------
+# The step cycle is the stim cycle that logged t0, counted from zero.
+step_cycle=$(awk '$1 == "cycle" { n = $2 } $1 == "t0_ps" { print n - 1; exit }' "$loop_dir/loop_events.txt")
+[ -n "$step_cycle" ] || { echo "plots: no step in $loop_dir/loop_events.txt" >&2; exit 1; }
 gnuplot <<PLOT
 set terminal pngcairo size 640,400 font ",10"
 set output "$out/lock_transient.png"
 set datafile separator ","
-set title "Phase error per reference cycle, tt, schematic (loop bench)"
-set xlabel "reference cycle after the 30 ps phase error"
-set ylabel "phase error against rest (ps)"
+set title "Tank phase and code per reference cycle, tt, schematic (loop bench)"
+set xlabel "reference cycle after the 10 ps step"
+set ylabel "tank crossing after the pulse centre (ps)"
+set y2label "CODE"
+set y2tics 1
+set ytics nomirror
 set grid
-stats "$loop_dir/phase.csv" every ::17 using 2 nooutput
-rest = STATS_mean
-plot "$loop_dir/phase.csv" every ::1 using 1:(\$2 - rest) with linespoints pt 7 ps 0.6 notitle
+set key bottom right
+plot "$loop_dir/phase.csv" every ::3 using (\$1 - $step_cycle):4 with linespoints pt 7 ps 0.6 title "tank phase", \
+     "$loop_dir/phase.csv" every ::3 using (\$1 - $step_cycle):5 axes x1y2 with steps lw 2 title "code"
 PLOT
 
 # ------------------------------------------------------------------------

@@ -1,6 +1,6 @@
 # Oscillator core: injection strength over corners
 
-## Cause
+## 1. Cause
 
 A 120 ps pulse (40 ps edges, 0 to VDD) on the injection switch was applied at 16 phases of
 band 7 (VFB 1.15 V) and the crossing 20 periods later was compared with an undisturbed run.
@@ -11,7 +11,7 @@ at the lock point, lock range +0.05% / -0.30%. The constant term shrinks only sl
 the switch width (-8.7 deg at W = 10, -2.0 deg at W = 30) and changes sign between ss and ff,
 where the 120 ps window is 0.45 and 0.50 of the period.
 
-## Fix
+## 2. Fix
 
 The switch went to W = 24 (37 fF on INJ with its wire), the best balance found at tt. With the
 final core at tt the correction is 0.36 at the lock point (0.43 at the steepest), the lock
@@ -24,7 +24,7 @@ and edges against the period at each corner as on the switch, so this stays open
 generator's own corner behaviour must be run through this curve before the model's lock range
 is trusted. No row of the oscillator bench covers it.
 
-## Run
+## 3. Run
 
 Private transients (core, coil, loads, band 7, ideal pulse on INJ, 1.25 ps steps, 16 pulse
 positions over a period and one run without a pulse), fitted with a constant plus the first
