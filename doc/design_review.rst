@@ -240,9 +240,10 @@ The findings and their fixes are listed in the following table.
      - The replica switch's channel sits on CT and its body on the core's
        p-well. D16I and CKS carry equal loads at the top level, and the
        divider's replica path is driven at the tank's amplitude.
-     - ``benches/div.sp`` prints the CKS offset at every corner, and the
-       loop bench prints the tank's rest point against the transfer's
-       lock point at every corner.
+     - ``benches/div.sp`` prints the CKS offset at every corner: -3.3 ps
+       (tt), -10.3 ps (ss), +1.8 ps (ff), so tracking is still open
+       (``doc/notes/div-cks-tracking.md``). The loop bench prints the
+       tank's rest point against the transfer's lock point (toff_ps).
    * - F5
      - Every operating point of the DAC needed gmin stepping, the whole
        deck had none at ff, and the step was 0.0385 to 0.0423% without
@@ -251,8 +252,11 @@ The findings and their fixes are listed in the following table.
      - A defined state for each of the DAC's loops, one string end on a
        low-impedance node, and the string current scaled by BAND.
      - ``benches/dac.sp`` fails unless the operating point is reached by a
-       direct .op. The osc bench reads code_step through the codes, and
-       the loop runs at ff.
+       direct .op, which holds at tt, ss, ff and the crossings with
+       itl1=500. The whole deck still has no direct operating point at ff,
+       so the loop and injection decks fall back to 200 ns of transient
+       operating point. code_step stays missed (0.068 to 0.080% on the osc
+       bench), a stretch row.
    * - F6
      - POL switched the /2's clock asynchronously (a runt of about 122 ps)
        and SLIP passed one minimum TSPC stage and moved D16I by two output
@@ -260,8 +264,10 @@ The findings and their fixes are listed in the following table.
      - Serious
      - POL is retimed to a known phase of the /2, SLIP passes two
        synchronising stages and moves D16I by one output period.
-     - ``benches/div.sp``: POL both ways at 8 tank phases and SLIP 8 times,
-       all 32 states reached, narrowest clock pulse printed.
+     - ``benches/divstep.sp``: POL both ways at 8 tank phases and SLIP 8
+       times. At tt every step is right once the divider has started, at
+       ff all 32 states are reached with POL steps of 76 to 158 ps, and at
+       ss the steps are wrong. Open (``doc/notes/div-pol-retime.md``).
    * - F7
      - The loop bench did not check that D16I, CKS and BBI toggle or that
        the step was applied, ``ilcm_measure freq`` passed a waveform that
@@ -278,7 +284,9 @@ The findings and their fixes are listed in the following table.
      - Serious
      - Amplitude near 1.0 V and the knob's switch nodes near 0.5 V.
      - The osc bench prints the largest oxide voltage and the most forward
-       junction at tt, ss and ff.
+       junction at tt, ss and ff (project rows osc_oxide and osc_junction),
+       1.90 V and 0.26 V at worst (ff). The amplitude is 0.73 to 1.18 V
+       differential peak over the bands and corners.
    * - F9
      - The tracking filter's bench checked inequalities, so the filter at
        half its loop gain passed.
@@ -296,10 +304,12 @@ The findings and their fixes are listed in the following table.
      - The pulse width followed the constant-gm current, 85 to 172 ps over
        corners and crossings.
      - Serious
-     - The width current mixes the constant-gm current with a current that
-       falls with temperature, and a 2-bit trim covers process.
-     - ``benches/inject.sh`` prints the width at every corner (project row
-       inj_width), and ``make crossings`` at the crossings.
+     - Planned: a width current that mixes the constant-gm current with one
+       that falls with temperature. Not built, because both attempts at the
+       second leg had no operating point (``doc/notes/inj-width-current.md``).
+     - Open. ``benches/inject.sh`` prints the width at every corner (project
+       row inj_width, 106.9 to 109.9 ps at tt, ss and ff). The temperature
+       crossings are not run yet.
    * - F12
      - The coil's halves were not coupled, so the common-mode inductance
        was 1.25 nH instead of about 0.31 nH.
@@ -310,9 +320,12 @@ The findings and their fixes are listed in the following table.
      - The loop deck needed reltol=5e-4 chgtol=1e-16, because the transient
        stopped at the injection switch's p-well junction.
      - Minor
-     - The p-well is held below the troughs, so no drain junction of the
-       switch conducts, and the decks run at default tolerances.
-     - Every bench and the loop run at default tolerances.
+     - The p-well is held at 0.7 CT, below the troughs. The kit's
+       p-well to deep n-well diode still stalled every transient (about 15
+       Newton iterations a point) while reverse-biased by 0.8 V or more, so
+       it is held at its 71 fF bias capacitance and the injection bench
+       checks its reverse bias (``doc/notes/inj-pwell-diode.md``).
+     - The injection bench and the loop run at default tolerances.
    * - F14
      - Figures without a bench: beta of 0.36 and 0.07 came from runs that
        no bench kept.
@@ -325,7 +338,7 @@ The findings and their fixes are listed in the following table.
        The deck needed more than 30 CPU minutes.
      - Serious
      - The loop bench starts the reference on the free-running tank at the
-       transfer's lock point, so the settle is eight cycles instead of a
+       transfer's lock point, so the settle is six cycles instead of a
        pull-in, tunes the band at 50 steps a cycle and the code at 200, and
        runs at default tolerances. CI prints each bench's CPU time.
      - ``benches/cpu_time.sh`` after every CI run. See
@@ -391,3 +404,78 @@ hand. The findings are listed in the following table.
        steps a cycle correct their reading by (2 pi / 50)^2 / 12.
      - The loop bench's tuning runs. At tt band 7 code 32 read 4002.2 MHz
        at 50 steps and 4008.5 MHz at 200 steps a cycle.
+
+6. Review of the injection and detector redesign
+================================================
+
+The redesign of the injection path and the detector
+(``doc/notes/inj-design.md``) was given, with the specification alone, to
+a reviewer who had no part in it. It worked cases by hand and with small
+runs of the diode and switch under ideal drives. The findings are listed in
+the following table, with what the build did about each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Status and run
+   * - R1
+     - With CT one LVT Vgs below VDD, the drains leave 0.7 to 1.7 V at 1.0 V
+       of swing: troughs of 0.57 V at tt and 0.40 V at ss and -40 C, peaks
+       of 1.74 V at ff and 105 C. The supply alone moves CT by 176 mV.
+     - Serious
+     - Regulate CT near 1.2 V and take the switch's gate level from a
+       replica rail above VDD, with a driver whose devices stay under
+       1.95 V.
+     - Open. The injection bench measures troughs of 0.60 to 0.63 V at tt,
+       ss and ff on the built core, so the 0.7 V floor is missed. The
+       regulated tap and the boosted gate are not built.
+   * - R2
+     - The width current's resistor spread moves the pulse width by +15 to
+       +33% and -15 to -28% over the resistor corners, and a 2-bit trim
+       that the logic cannot set does not mend it.
+     - Serious
+     - Servo the width to a time the part already has, or a 4-bit trim
+       set from an on-chip measurement.
+     - Partly. The built width is 106.9 to 109.9 ps at tt, ss and ff
+       (row inj_width met), because the chain's stages track the current.
+       The temperature-flat current and the trim are not built, and the
+       temperature crossings are not run yet.
+   * - R3
+     - At +10% of width the window reaches 76 to 77 ps and the dip 10.2% at
+       ss, so no typical width meets both limits.
+     - Serious
+     - Hold the width within about 8% and make the switch's overdrive
+       independent of the corner.
+     - Open. With the built core the conductance has one lobe at each
+       drain trough, the window read at half its peak is 18.6 to 36.5 ps
+       (row inj_window missed), and the dip is 1.0 to 5.3% at tt and ss.
+   * - R4
+     - The detector budget does not close at 1.5 ps: the estimated terms
+       take 1.0 to 1.3 ps before the divider replica, the sampler and
+       mismatch.
+     - Serious
+     - Build the background-measured CKS delay trim now, match the centre
+       chain's sources in one array, calibrate the sampler offset.
+     - Open. CKS0 sits +0.7 ps (tt), +1.8 ps (ss) and +3.2 ps (ff) from
+       the pulse centre on the inj bench, and the divider's CKS offset is
+       -3.3 ps (tt), -10.3 ps (ss) and +1.8 ps (ff) on the div bench. No
+       trim is built. The loop bench prints toff_ps at every corner.
+   * - R5
+     - A 12 to 16 mV threshold offset between the centre-tap diode and the
+       switch takes beta below 0.15 at ff and 105 C.
+     - Serious
+     - Raise the switch's overdrive and run mismatch before the sizes are
+       fixed.
+     - Open. Mismatch of the injection path is not run.
+   * - R6
+     - The drain to p-well junction reaches 0.3 V forward at 1.14 V of
+       swing at ss and -40 C.
+     - Minor
+     - Take the p-well from 0.65 CT, or limit the amplitude.
+     - The injection bench measures 0.13 V at tt and ss (row inj_junction
+       met). The p-well stays at 0.7 CT.

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------
 * Receiver and delays as XSPICE gates with explicit delays. INJ is 80 ps
 * wide, CKS0 rises at the pulse centre.
-.subckt ilcm_inj VDD VSS VBN VBP REF INJEN INJ CKS0 CK4
+.subckt ilcm_inj VDD VSS VBN VBP REF INJEN CT VPW INJ CKS0 CK4
 .model rx     adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p)
 .model tx     dac_bridge(out_low=0 out_high={vdd} t_rise=25p t_fall=25p)
 .model buf30  d_buffer(rise_delay=30p fall_delay=30p)

@@ -3,7 +3,9 @@
 * ------------------------------------------------------------------------
 * Tank capacitance follows BAND and VFB, a tanh conductance sustains about
 * 1 V differential peak, and INJ closes a conductance across the tank.
-.subckt ilcm_osc VDD VSS VBN OUTP OUTN CT INJ VFB BAND3 BAND2 BAND1 BAND0
+.subckt ilcm_osc VDD VSS VBN OUTP OUTN CT VPW INJ VFB BAND3 BAND2 BAND1 BAND0
+* p-well node of the transistor core, held for the bring-up model
+Rpw   VPW VSS 1meg
 .param cfix=0.560p cband=14.0f cknob=26.5f gneg=2.5m vlim=0.25 ginj=3m
 Vct    CT   0  1.2
 Cp     OUTP 0  {cfix}

@@ -20,8 +20,8 @@ The signal path is shown below.
 ```
  REF ─► receiver ─┬─► delay ─► NAND ─► driver ─► INJ ─────────┐
                   ├─► /4 ─► CK4 (logic clock)                 ▼
-                  └─► half delay, NAND, driver ─► CKS0    core: LVT pair, Cf knob,
-                                       │                  4-bit bank, INJ switch ◄── coil (pi, Q 10)
+                  └─► centre delay, driver, replica   core: LVT pair, Cf knob, 4-bit bank,
+                      switch on CT ─► CKS0             INJ switch, LVT diode to CT ◄── coil (pi, Q 10, k 0.6)
                                        ▼                       │ OUTP/OUTN
  logic ◄── BBI, BBQ ◄── 2 samplers ◄── CKS, D16I, D16Q ◄─ TSPC ◄─ CML /2 ◄─┤
    ├─► BAND[3:0] ─► bank                                                    └─► CML buffer ─► lane
@@ -37,12 +37,12 @@ table.
 | Block | File | Function |
 |---|---|---|
 | ilcm_bias | `circuits/ilcm_bias.spice` | Constant-gm cell with a start-up branch, 50 µA units on VBN and VBP |
-| ilcm_inj | `circuits/ilcm_inj.spice` | Receiver, current-starved delay, NAND and driver for INJ; CKS0 replica; CK4 |
-| ilcm_osc | `circuits/ilcm_osc.spice` | Class-C core, feedback-capacitance knob, 4-bit bank, injection switch |
-| ilcm_coil | `circuits/ilcm_coil.spice` | Pi model of the coil, 5 nH differential, Q of 10 |
-| ilcm_div | `circuits/ilcm_div.spice` | CML /2, TSPC to /16 (I and Q) and /64, CKS replica, POL and SLIP |
+| ilcm_inj | `circuits/ilcm_inj.spice` | Receiver, current-starved delay and driver for INJ, CKS0 through a replica switch on CT, CK4 |
+| ilcm_osc | `circuits/ilcm_osc.spice` | Class-C core with a tail that grows with the band, feedback-capacitance knob, 4-bit bank, LVT diode centre tap, injection switch in its p-well |
+| ilcm_coil | `circuits/ilcm_coil.spice` | Pi model of the coil, 5 nH differential, Q of 10, halves coupled at k = 0.6 |
+| ilcm_div | `circuits/ilcm_div.spice` | CML /2, TSPC to /16 (I and Q) and /64, CKS replica, POL and SLIP through two synchronising stages |
 | ilcm_samp | `circuits/ilcm_samp.spice` | StrongARM sampler with SR latch (BBI and BBQ) |
-| ilcm_dac | `circuits/ilcm_dac.spice` | 6-bit res_high_po string DAC with replica-referenced ends |
+| ilcm_dac | `circuits/ilcm_dac.spice` | 6-bit res_high_po string DAC, replica-referenced top, string current scaled by BAND |
 | ilcm_buf | `circuits/ilcm_buf.spice` | Two resistor-loaded CML stages with the bypass mux |
 | ilcm_track | `rtl/ilcm_track.sv` | Bang-bang integral tracking filter (SystemVerilog) |
 
@@ -107,7 +107,9 @@ make test     # unit tests, the logic testbench, then signoff run on each config
 ```
 
 `make plots` redraws the committed plots in `doc/plots/` from the last runs
-(it needs gnuplot). `.ci/run` installs the packages it uses and calls
+(it needs gnuplot). `make crossings` runs the block benches at the corner
+crossings (slow and cold, fast and hot at 1.71 V, passives against the
+transistors) outside CI and writes `doc/crossings.md`. `.ci/run` installs the packages it uses and calls
 `make test`.
 
 ## 5. Repository
