@@ -186,7 +186,14 @@ tune "$band" 32 200
 f32=$freq
 code=$(awk -v e="$(error_of "$f32")" 'BEGIN {
     c = 32 + int(e / 0.00033 + (e < 0 ? -0.5 : 0.5)); if (c < 0) c = 0; if (c > 63) c = 63; print c }')
-[ "$code" -ne 32 ] && tune "$band" "$code" 200
+if [ "$code" -ne 32 ]; then
+    tune "$band" "$code" 200
+    next=$(awk -v f="$freq" -v g="$f32" -v t="$target" -v c="$code" 'BEGIN {
+        slope = (f - g) / (c - 32); if (slope == 0) { print c; exit }
+        n = c + int((t - f) / slope + ((t - f) / slope < 0 ? -0.5 : 0.5))
+        if (n < 0) n = 0; if (n > 63) n = 63; print n }')
+    [ "$next" -ne "$code" ] && tune "$band" "$next" 200
+fi
 best_code=32
 best_error=1
 for key in "${!tuned[@]}"; do

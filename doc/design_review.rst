@@ -216,9 +216,9 @@ The findings and their fixes are listed in the following table.
      - dj is the peak-to-peak TIE within each reference period against the
        ideal 16 fref grid from that period's reference edge, the worst
        period of the window.
-     - ``measure/tests/test_tie.cpp``: a 42 ppm clock with no sawtooth
-       gives 0.17 ps, a 4 ps sawtooth gives 4 ps, and the worst period is
-       picked in both orders.
+     - ``measure/tests/test_phase.cpp``: a 42 ppm clock with no sawtooth
+       gives 0.16 ps (its drift across one period), a 4 ps sawtooth gives
+       4 ps, and the worst period is picked in both orders.
    * - F3
      - The injection switch sat at threshold at the crossing (its gate
        drive was a PMOS Vsg against an LVT NMOS threshold) and conducted
@@ -276,8 +276,10 @@ The findings and their fixes are listed in the following table.
      - The loop bench fails on a missing edge, on a step not within 20%,
        and on a settle that has not converged. ``freq`` fails on a window
        the waveform does not cover. osc.sh presets every measure.
-     - ``measure/tests/test_cli.cpp`` (truncated waveform, missing edge),
-       the loop bench's own checks.
+     - ``measure/tests/test_cli.cpp`` (a window the waveform does not
+       cover, a missing reference edge, lane crossing or INJ pulse), and the
+       loop bench's own checks, which stopped the first tt run on a BBI with
+       no edge (``doc/notes/loop-code-search.md``).
    * - F8
      - At 1.07 to 1.45 V differential peak the knob's switch nodes swung
        below ground and the knob switch's gate saw 2.1 V.

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # ------------------------------------------------------------------------
-# make_plots.sh    tuning curves and lock transient, gnuplot
+# make_plots.sh    tuning curves, injection transfer, lock transient
 # ------------------------------------------------------------------------
 # Reads the typical-corner runs of the loop and oscillator benches left by
 # `signoff run` (or the folder given), and writes the PNG files beside it.
@@ -51,6 +51,36 @@ plot "$loop_dir/phase.csv" every ::3 using (\$1 - $step_cycle):4 with linespoint
 PLOT
 
 # ------------------------------------------------------------------------
+# Injection transfer, one curve a corner
+# ------------------------------------------------------------------------
+plot_args=""
+fits=""
+colour=0
+for corner in tt ss ff; do
+    colour=$((colour + 1))
+    fit=$runs/spec/inject/$corner/fit.txt
+    [ -s "$fit" ] || { echo "plots: no injection fit at $corner in $runs" >&2; exit 1; }
+    value() { awk -v n="$1" '$1 == n { print $3 }' "$fit"; }
+    c=$(value c_rad); a=$(value a_rad); t0=$(value theta0_rad)
+    [ -n "$c" ] && [ -n "$a" ] && [ -n "$t0" ] || { echo "plots: incomplete fit in $fit" >&2; exit 1; }
+    fits="$fits
+c_$corner = $c; a_$corner = $a; t_$corner = $t0"
+    plot_args="$plot_args \"$fit\" using 5:7 with points pt 7 ps 0.6 lc $colour title \"$corner\", c_$corner + a_$corner * sin(2 * (x - t_$corner)) lc $colour notitle,"
+done
+gnuplot <<PLOT
+set terminal pngcairo size 640,400 font ",10"
+set output "$out/injection_transfer.png"
+set title "Phase kick against injection phase, schematic (injection bench)"
+set xlabel "tank phase at the pulse centre (rad)"
+set ylabel "phase kick (rad, core advanced positive)"
+set grid
+set key bottom right
+set xrange [-pi/2:pi/2]
+$fits
+plot ${plot_args%,}
+PLOT
+
+# ------------------------------------------------------------------------
 # Tuning curves
 # ------------------------------------------------------------------------
 gnuplot <<PLOT
@@ -66,4 +96,4 @@ plot for [band=0:15] "$tuning" using (\$1 == band ? \$2 : 1/0):3 \
      with linespoints pt 7 ps 0.4 title sprintf("band %d", band)
 PLOT
 rm -f "$tuning"
-echo "plots: wrote $out/lock_transient.png and $out/tuning_curves.png"
+echo "plots: wrote $out/lock_transient.png, $out/injection_transfer.png and $out/tuning_curves.png"

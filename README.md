@@ -48,44 +48,79 @@ table.
 
 ## 3. Results
 
-Every figure below comes from the schematic (no layout is drawn yet) and
-from `signoff run signoff/ilcm.toml`, or `signoff sim` of the loop bench, as
+Every figure below comes from the schematic (no layout is drawn yet). The
+block rows come from `.ci/run` on a clean clone, which runs
+`signoff run signoff/ilcm.toml`, and the loop rows from
+`signoff sim signoff/ilcm.toml loop --corner X` of the same revision, as
 the run column says. The worst value over tt, ss and ff is given with its
-corner; the typical value is given where the row holds at tt only. Rows of
-the model, the logic and the flow are not measured yet and stand in
-`signoff/pending`.
+corner. Rows of the model, the logic and the flow are not measured yet and
+stand in `signoff/pending` with every row that is not met.
 
-| Row | Limit | Result | Worst corner | Run | Source | Status |
-|---|---|---|---|---|---|---|
-| range_low | ≤ 3.9 GHz | 3.869 GHz | ff | osc bench, tt ss ff | schematic | met |
-| range_high | ≥ 4.1 GHz | 4.193 GHz | ss | osc bench, tt ss ff | schematic | met |
-| bank_step | ≤ 1.5% | 1.41% | ss | osc bench, tt ss ff | schematic | met |
-| band_overlap | ≥ 25% | 66.5% | ss | osc bench through the DAC codes | schematic | met |
-| fine_span | ≥ 1.0% | 1.064% | ff | osc bench through the DAC codes | schematic | met |
-| start_margin | ≥ 2 | 2.26 | ss | osc bench, AC admittance at the operating point | schematic | met |
-| code_step (stretch) | ≤ 0.04% | 0.0427% | ss | osc bench through the DAC codes | schematic | missed (stretch) |
-| bias_startup | ≤ 2 µs | 0.934 µs | ss | bias bench, 1 µs supply ramp | schematic | met |
-| duty | 47 to 53% | 49.16 to 50.96% | ss, sample 12 | buffer bench, 20 mismatch samples a corner | schematic | met |
-| buffer_swing | ≥ 300 mV | 526 mV | ff | buffer bench | schematic | met |
-| lock_typical | locked | locked (42 ppm, phase within 2.64 ps over the last 16 cycles) | tt | loop bench, `signoff sim signoff/ilcm.toml loop --corner tt` | schematic | met |
-| lock_corners | locked | locked at tt; ss slips (2054 ppm); ff not measured (operating point) | ss, ff | loop bench | schematic | pending |
-| spur | ≤ −40 dBc | −29.1 dBc | tt | loop bench, last 16 cycles | schematic | pending |
-| dj | ≤ 3 ps | 13.1 ps | tt | loop bench, noiseless, last 16 cycles | schematic | pending |
-| power (analog blocks only) | ≤ 20 mW whole IP | 14.2 mW | tt | loop bench, VDD times mean supply current | schematic | pending (logic power not measured) |
+| Row | Limit | Result | Worst corner | Run | Status |
+|---|---|---|---|---|---|
+| range_low | ≤ 3.9 GHz | 3.841 GHz | ff | osc bench | met |
+| range_high | ≥ 4.1 GHz | 4.159 GHz | ss | osc bench | met |
+| bank_step | ≤ 1.5% | 1.438% | ss | osc bench | met |
+| band_overlap | ≥ 25% | 116.3% | ss | osc bench through the DAC codes | met |
+| fine_span | ≥ 1.0% | 1.035% | ss | osc bench through the DAC codes | met |
+| start_margin | ≥ 2 | 2.116 | ss | osc bench, AC admittance at the operating point | met |
+| code_step (stretch) | ≤ 0.04% | 0.080% | ff | osc bench through the DAC codes | missed (stretch) |
+| bias_startup | ≤ 2 µs | 0.934 µs | ss | bias bench, 1 µs supply ramp | met |
+| duty | 47 to 53% | 49.16 to 50.96% | ss, sample 12 | buffer bench, 20 mismatch samples a corner | met |
+| buffer_swing | ≥ 300 mV | 526 mV | ff | buffer bench | met |
+| lock_typical | locked | not locked: slips after 29 cycles | tt | loop bench, `signoff sim ... loop --corner tt` | pending |
+| lock_corners | locked | not locked at tt or ss, ff out of range and over the bench's limit | tt, ss, ff | loop bench, `signoff sim ... loop --corner X` | pending |
+| spur | ≤ −40 dBc | −32.4 dBc (−40.3 dBc at ss, unlocked) | tt | loop bench, last 16 cycles | pending |
+| dj | ≤ 3 ps | 9.7 ps (1.86 ps at ss, unlocked) | tt | loop bench, noiseless, worst reference period of the last 16 | pending |
+| power (analog blocks only) | ≤ 20 mW whole IP | 13.6 mW | tt | loop bench, VDD times mean supply current | pending (logic power not measured) |
 
-CT sits at 1.18 V at tt (1.10 V at ss, 1.29 V at ff), and the core draws
-1.51 mA at tt, from the osc bench. The tank swings 1.07 to 1.45 V
-differential peak at tt, above the plan's 1.0 V (see
-`doc/notes/osc-amplitude.md`).
+The project's own rows hold the budgets of the injection path and the
+core's device stress. They are given in the following table, from the same
+CI run (ff of the injection bench from `signoff sim`, since the CI run's
+ff injection run ran past its limit then).
 
-In the loop run at tt the core started at band 8, code 30, 0.0002% from
-16 fref free-running, and the tracking filter held the code within two
-steps. The lock transient below (`doc/plots/lock_transient.png`) shows the
-phase error per reference cycle after the bench applies the 30 ps error. In
-the first five cycles the core moves by more than the 30 ps applied before
-it settles, which is not analysed yet. Until the sequencer exists, the bench
-itself picks the divider's lock state by delaying the reference once by
-whole half output periods (`benches/loop_stim.sv`).
+| Row | Limit | tt | ss | ff | Status |
+|---|---|---|---|---|---|
+| inj_beta | 0.15 to 0.30 | 0.181 | 0.108 | 0.205 | pending |
+| inj_c_over_a | ≤ 0.3 | 0.302 | 0.196 | 0.502 | pending |
+| inj_dip | ≤ 10% | 5.2% | 1.0% | 13.0% | pending |
+| inj_window | 55 to 75 ps | 18.6 ps | 36.5 ps | 78.7 ps | pending |
+| inj_width | 99 to 121 ps | 109.9 ps | 106.9 ps | 110.1 ps | met |
+| inj_oxide | ≤ 1.95 V | 1.926 V | 1.840 V | 1.989 V | pending |
+| inj_junction | ≤ 0.3 V | 0.126 V | 0.130 V | 0.206 V | met |
+| inj_gate_width | 99 to 121 ps | 109.0 ps | 105.8 ps | 109.8 ps | met |
+| osc_oxide | ≤ 1.95 V | 1.816 V | 1.728 V | 1.902 V | met |
+| osc_junction | ≤ 0.3 V | 0.193 V | 0.142 V | 0.256 V | met |
+| dac_op_direct | 1 | 1 | 1 | 1 | met |
+| div_fmax | ≥ 4.84 GHz | 6.8 GHz | 5.6 GHz | 7.6 GHz | met |
+
+The injection path is the first cut of the redesign in
+`doc/notes/inj-design.md`. At tt its correction per cycle is 0.18 with a
+lock range of 0.066% on the smaller side, and the tank swings 0.85 V
+differential peak on the injection bench. CT sits at 1.06 V at tt (0.97 V
+at ss, 1.19 V at ff), one LVT NMOS Vgs below VDD. The injection bench's
+per-pulse transfer at each corner is plotted below
+(`doc/plots/injection_transfer.png`).
+
+The loop bench judges lock by the decision of architecture section 4, which
+also rejects a clean clock 42 ppm off (the first cut's decision passed it).
+At tt the core started at band 6, code 34, 0.025% below 16 fref, and the
+first pulse landed near the transfer's lock point, but its rest point sat
+23 ps from the steepest point and the sampler never changed its decision,
+because CKS lies about 30 ps from the D16I edge at the lock point
+(`doc/notes/loop-detector-offset.md`). The tracking filter then stepped the
+code the wrong way and the core slipped after 29 cycles. At ss the run
+stays near its rest with a spur of −40.3 dBc and 1.86 ps of dj, but still
+drifts 0.5 ps a cycle. At ff the whole deck cannot reach 3.9 GHz
+(`doc/notes/loop-ff-range.md`). The loop bench costs about 48 CPU minutes
+at tt (`doc/notes/loop-cpu.md`). The lock transient below shows the tank's
+phase against the pulse centre and the code for every cycle of the tt run.
+
+Until the sequencer exists, the bench itself picks the divider's lock state
+by delaying the reference once by whole half output periods
+(`benches/loop_stim.sv`).
+
+![injection transfer](doc/plots/injection_transfer.png)
 
 ![lock transient](doc/plots/lock_transient.png)
 

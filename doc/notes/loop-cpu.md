@@ -20,8 +20,9 @@ operating point, so its settle never converged (finding F16).
 - The code pins hold the preset code from the operating point, so the DAC
   starts settled.
 - Band runs use 50 steps a cycle with their trapezoidal error taken out.
-  Two code runs at 200 steps a cycle (code 32 and the code its error
-  predicts) set the code, and every run is 5 ns or shorter.
+  Up to three code runs at 200 steps a cycle set the code (code 32, the
+  code its error predicts, and one more from the measured slope), and
+  every run is 5 ns or shorter.
 - Default tolerances. The first cut's reltol=5e-4 chgtol=1e-16 cost 5%.
 
 Device bypass (`.option bypass=1`) was tried and rejected. It saved about
