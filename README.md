@@ -75,9 +75,12 @@ stand in `signoff/pending` with every row that is not met.
 | power (analog blocks only) | ≤ 20 mW whole IP | 13.6 mW | tt | loop bench, VDD times mean supply current | pending (logic power not measured) |
 
 The project's own rows hold the budgets of the injection path and the
-core's device stress. They are given in the following table, from the same
-CI run (ff of the injection bench from `signoff sim`, since the CI run's
-ff injection run ran past its limit then).
+core's device stress. They are given in the following table, all from the
+schematic. The inj and osc rows at tt and ss come from the same CI run. The
+ff column of the injection bench comes from `signoff sim`, since the CI
+run's ff injection run ran past its limit then. dac_op_direct and div_fmax
+come from `signoff sim` of the dac and div benches at each corner, since
+the CI run had no row on those benches yet.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
