@@ -290,6 +290,7 @@ node() { [ "$1" = 0 ] && echo 0 || echo "v($1)"; }
     echo "set wr_vecnames"
     save="v(xtop.outp) v(xtop.outn) v(xtop.inj) v(xtop.cks0) v(xtop.ct) v(xtop.vpw) v(ref) v(vdda)"
     save="$save v($inj.early) v($inj.early_n) v($inj.late) v($inj.late_n) v($inj.inj_k)"
+    save="$save v(xtop.xdiv.repa) v(xtop.xdiv.repb)"
     echo "save $save $switch"
     echo "tran $step $stop 0 $step"
     echo "rusage time"
@@ -323,6 +324,21 @@ if ctmean le 0 | ampmax le 0 | ctmax le 0 | ctmin le 0 | lowp le 0 | lown le 0 |
   echo "failed levels"
 end
 let drainlow = (lowp + lown - abs(lowp - lown))/2
+
+* CKS replica coupling over the last reference period. The loop bench
+* charges the coupling to its running level from these.
+let lastfrom = $stop - $period
+let repmax = 0
+let repmin = 0
+let cksduty = -1
+let ckshigh = v(xtop.cks0) gt half
+meas tran repmax max v(xtop.xdiv.repa) from=\$&lastfrom to=$stop
+meas tran repmin min v(xtop.xdiv.repa) from=\$&lastfrom to=$stop
+meas tran cksduty avg ckshigh from=\$&lastfrom to=$stop
+if repmax le 0 | repmin le 0 | cksduty le 0
+  echo "failed replica coupling"
+end
+let repswing = repmax - repmin
 let drainhigh = (highp + highn + abs(highp - highn))/2
 
 * ------------------------------------------------------------------------
@@ -405,6 +421,8 @@ EOF
 
 echo "figure amp_v = \$&ampmax"
 echo "figure ct_v = \$&ctmean"
+echo "figure rep_swing_v = \$&repswing"
+echo "figure cks0_duty = \$&cksduty"
 echo "figure ct_ripple_mv = \$&ripple"
 echo "figure drain_min_v = \$&drainlow"
 echo "figure drain_max_v = \$&drainhigh"

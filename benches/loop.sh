@@ -228,6 +228,7 @@ pulse_delay_ps=$(inject_figure pulse_delay_ps)
 inj_level=$(inject_figure inj_level_v)
 beta=$(inject_figure beta)
 c_over_a=$(inject_figure c_over_a)
+cks0_duty=$(inject_figure cks0_duty)
 
 # ------------------------------------------------------------------------
 # Loop run
@@ -264,6 +265,18 @@ stop_time=$(awk -v p="$period" -v s="$start_ps" -v n="$cycles" \
 .model logic_out  dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 .model ref_out    dac_bridge(out_low=0 out_high={vdd} t_rise=75p t_fall=75p)
 .model stim       d_cosim simulation="ivlng" sim_args=["$run_dir/loop_stim"] delay=1e-12
+
+* The CKS replica's coupling holds 29 ns, while the operating point leaves
+* it charged as if CKS0 never switched. Left alone it would move CKS by
+* about 35 ps over the first 100 ns, which the chip spends in band search.
+* CKS0 is therefore held at its running mean (the duty from the injection
+* bench) until the first edge is due, so that its first fall leaves the
+* coupling at its running level. Holding the replica's input itself would
+* draw on the clock bias, which moves the tank by 0.3%.
+Bcksmean    cksmean 0  v = $cks0_duty*$vdd
+Scksmean    cksmean xtop.cks0  release 0  precharge
+Vrelease    release 0  pwl(0 1 ${start_ps}p 1 $((start_ps + 50))p 0)
+.model precharge sw(vt=0.5 vh=0.2 ron=1 roff=1e15)
 
 * bench probe of the tank, draws no current
 Btank   tankd 0  v=v(xtop.outp)-v(xtop.outn)

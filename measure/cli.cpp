@@ -331,21 +331,37 @@ struct CycleLine {
     double      jitter;
 };
 
+// The cycle table goes to the report and, as CSV, to a file.
+struct CycleFormat {
+    const char* head;
+    const char* tank;
+    const char* code;
+    const char* jitter;
+};
+
+constexpr CycleFormat table_format{"cycle %3zu  ref_ns %9.4f  phase_ps %8.3f", "  tank_ps %7.2f",
+                                   "  code %2d", "  dj_ps %6.2f\n"};
+constexpr CycleFormat csv_format{"%zu,%.4f,%.4f", ",%.4f", ",%d", ",%.4f\n"};
+
+std::string cycle_text(const CycleFormat& format, std::size_t k, const CycleLine& line, bool tank,
+                       bool code)
+{
+    char text[160];
+    int used = std::snprintf(text, sizeof text, format.head, k, line.record.reference * 1e9,
+                             line.record.phase * 1e12);
+    if (tank)
+        used += std::snprintf(text + used, sizeof text - used, format.tank,
+                              line.record.tank_phase * 1e12);
+    if (code)
+        used += std::snprintf(text + used, sizeof text - used, format.code, line.record.code);
+    std::snprintf(text + used, sizeof text - used, format.jitter, line.jitter * 1e12);
+    return text;
+}
+
 void print_cycles(std::ostream& out, const std::vector<CycleLine>& lines, bool tank, bool code)
 {
-    for (std::size_t k = 0; k < lines.size(); ++k) {
-        const CycleLine& line = lines[k];
-        char text[160];
-        int used = std::snprintf(text, sizeof text, "cycle %3zu  ref_ns %9.4f  phase_ps %8.3f", k,
-                                 line.record.reference * 1e9, line.record.phase * 1e12);
-        if (tank)
-            used += std::snprintf(text + used, sizeof text - used, "  tank_ps %7.2f",
-                                  line.record.tank_phase * 1e12);
-        if (code)
-            used += std::snprintf(text + used, sizeof text - used, "  code %2d", line.record.code);
-        std::snprintf(text + used, sizeof text - used, "  dj_ps %6.2f\n", line.jitter * 1e12);
-        out << text;
-    }
+    for (std::size_t k = 0; k < lines.size(); ++k)
+        out << cycle_text(table_format, k, lines[k], tank, code);
 }
 
 void write_cycles(const std::string& path, const std::vector<CycleLine>& lines, bool tank,
@@ -354,19 +370,8 @@ void write_cycles(const std::string& path, const std::vector<CycleLine>& lines, 
     std::ofstream file(path);
     file << "cycle,ref_ns,phase_ps" << (tank ? ",tank_ps" : "") << (code ? ",code" : "")
          << ",dj_ps\n";
-    for (std::size_t k = 0; k < lines.size(); ++k) {
-        const CycleLine& line = lines[k];
-        char text[160];
-        int used = std::snprintf(text, sizeof text, "%zu,%.4f,%.4f", k,
-                                 line.record.reference * 1e9, line.record.phase * 1e12);
-        if (tank)
-            used += std::snprintf(text + used, sizeof text - used, ",%.4f",
-                                  line.record.tank_phase * 1e12);
-        if (code)
-            used += std::snprintf(text + used, sizeof text - used, ",%d", line.record.code);
-        std::snprintf(text + used, sizeof text - used, ",%.4f\n", line.jitter * 1e12);
-        file << text;
-    }
+    for (std::size_t k = 0; k < lines.size(); ++k)
+        file << cycle_text(csv_format, k, lines[k], tank, code);
     file.close();
     if (!file)
         throw MeasureError(path + ": cannot write the cycle table");

@@ -2,31 +2,53 @@
 
 ## 1. Cause
 
-With the rebuilt injection path the loop bench starts the reference on the
-free-running tank at the transfer's lock point and chooses the divider's
-lock state on the second cycle. At tt the residual after that choice was
-D16I 34 ps before CKS (offset 1341 ps, 11 half periods), and at ss the
-sampler also never changed its decision. A detector that rests where D16I
-meets CKS then asks the core to sit about 30 ps from the transfer's zero,
-far beyond what the lock range (0.066% at tt, 0.044% at ss) can hold. BBI
-stays one-sided, the tracking filter steps the code towards a slower core
-while the core is already slow, and at tt the core slips after 29 cycles.
-The block benches predicted a few picoseconds (CKS0 within 0.7 ps of the
-pulse centre on the inj bench, CKS 3.3 ps from D16I on the div bench at
-tt), so a term of about 30 ps between the blocks' benches and the top level
-is not accounted for yet.
+The loop bench chose the divider's lock state on the second reference
+cycle and then found D16I about 30 ps before CKS, with BBI one-sided. The
+term was in the bench, not in the detector. The CKS replica takes CKS0
+through an 80 fF coupling with 300 kohm to the clock bias (29 ns), and the
+operating point charges that coupling as if CKS0 never switched. Over the
+first 100 ns the replica's input then settles to its running level, and
+CKS moves 38 ps later (492 ps to 530 ps from CKS0 to CKS at tt). The lock
+state was chosen while CKS was still 27 ps early, and the detector's rest
+point then walked out of the lock range during the run. In the chip the
+coupling settles during band search, long before ALIGN.
+
+Measured term by term at the top level with the coupling settled (tt,
+band 6, code 34, the whole deck with the DAC), the detector is close to the
+transfer's lock point:
+
+| Path | Delay (ps) |
+|---|---|
+| INJ pulse centre to CKS0 | 5 |
+| CKS0 to CKS (replica of the divider path) | 530 |
+| Tank crossing to D16I | 528 |
+| D16I against CKS, as a tank phase | tank phase less 5 to 7 |
+
+So BBI changes where the tank crosses 5 to 7.5 ps after the pulse centre,
+against the transfer's lock point of 6.6 ps (injection bench): toff is
+about 1 ps at tt. Inside the divider the converter takes about 260 ps in
+both paths, half the total, so its spread over corners dominates the
+tracking (`doc/notes/div-cks-tracking.md`).
 
 ## 2. Fix
 
-Not made. The offset must be found term by term at the top level (pulse
-centre against CKS0, CKS0 against CKS through the replica, the tank's
-crossing against D16I through the divider), and the CKS path trimmed or
-calibrated so that toff stays within 1.5 ps.
+The loop bench holds CKS0 at its running mean (VDD times the CKS0 duty of
+the injection bench, 0.50 at tt) until the first reference edge is due, so
+that CKS0's first fall leaves the coupling at its running level. The
+replica's delay is then 532 ps from the first cycle. A first version held
+the replica's input itself at its running level; that drew on the clock
+bias through the 300 kohm and moved the tank by 0.27%, so it was dropped.
+
+The replica's input swings from 0.76 to 1.95 V once settled at tt, and to
+2.26 V in the first nanoseconds after power-up, so the swap copy's gate
+oxide sits at the 1.95 V limit and its drain junction is forward-biased by
+up to 0.46 V during start-up. This is not mended yet.
 
 ## 3. Run
 
-`signoff sim signoff/ilcm.toml loop --corner tt` and `--corner ss` on the
-schematic, with the phase table of `ilcm_measure loop`: tt band 6 code 34,
-tank phase 8 to 23 ps over the settle, slip from cycle 29, spur -32.4 dBc,
-dj 9.7 ps, locked = 0; ss band 0 code 28, spur -40.3 dBc, dj 1.86 ps, last
-change 0.52 ps a cycle, locked = 0.
+Scratch decks of the top level at tt, schematic, 1.25 ps steps, reference
+at 16 times the tuned frequency: without the DAC and without the hold
+(100 ns, the replica settling), and with the DAC and the hold (60 ns).
+Then `signoff sim signoff/ilcm.toml loop --corner tt` with the hold: BBI
+leaves 1 when the tank phase passes 7 ps and D16I against CKS reads the
+tank phase less 7 ps on every cycle (`doc/notes/loop-lock-attempts.md`).
