@@ -51,4 +51,4 @@ at 16 times the tuned frequency: without the DAC and without the hold
 (100 ns, the replica settling), and with the DAC and the hold (60 ns).
 Then `signoff sim signoff/ilcm.toml loop --corner tt` with the hold: BBI
 leaves 1 when the tank phase passes 7 ps and D16I against CKS reads the
-tank phase less 7 ps on every cycle (`doc/notes/loop-lock-attempts.md`).
+tank phase less 7 ps on every cycle (attempt 3 of `doc/notes/loop-lock-attempts.md`).

@@ -1,0 +1,36 @@
+# Loop: attempts at lock on transistors
+
+## 1. Cause
+
+The rows lock_typical and lock_corners need the whole transistor deck to
+converge after the 10 ps step under the decision of architecture section 4.
+Three attempts at tt and ss are recorded below, each on the schematic and
+each from `signoff sim signoff/ilcm.toml loop --corner X`.
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | Start code from two tuning runs at 200 steps a cycle | tt slipped every 18 cycles, start code -0.092% beyond the 0.061% lock range (`loop-code-search.md`) |
+| 2 | Third tuning run, start on the tank at the lock point, lock state chosen on cycle 2 | tt band 6, code 34 (-0.025%): CKS 30 ps from the D16I edge, BBI one-sided, slip after 29 cycles, spur -32.4 dBc, dj 9.7 ps. ss band 0, code 28: 0.5 ps a cycle at the end, spur -40.3 dBc, dj 1.86 ps |
+| 3 | The CKS replica's input held at its running level until the first edge | BBI leaves 1 where the tank phase passes 7 ps against the lock point's 6.6 ps, so the detector term of attempt 2 is gone. The hold drew on the divider's clock bias and moved the tank 0.27% fast, so the tt phase fell to -28 ps before the code climbed from 34 to 36, and ss slipped in its third cycle. Neither run is a figure for the rows |
+
+## 2. Fix
+
+Attempt 3's hold now sits on CKS0, at VDD times its duty, so the clock bias
+is not loaded. A scratch deck of the whole top level at tt, band 6, code
+34, reads 3999.0 MHz before the first edge, as the tuning run does, and
+532 ps from CKS0 to CKS from the first cycle. The loop at tt, ss and ff with
+this hold is the next CI run's.
+
+Two terms are left that the bench cannot remove. One DAC code moves the
+core by 0.067% (code_step, stretch row, missed), twice the plan's step, so
+a dither between two codes swings the rest point by about 15 ps at tt. The
+filter moves at most one code in 16 reference cycles, and with a
+correction near 0.15 a cycle the phase is still moving by a few tenths of
+a picosecond a cycle when the next code arrives, above the decision's
+0.05 ps. At ff the tuning runs read high until the whole deck has a direct
+operating point (`loop-ff-range.md`).
+
+## 3. Run
+
+Attempts 1 to 3 as listed, at tt and ss. The scratch decks of the fix are
+described in `loop-detector-offset.md`.
