@@ -244,6 +244,12 @@ The findings and their fixes are listed in the following table.
        (tt), -10.3 ps (ss), +1.8 ps (ff), so tracking is still open
        (``doc/notes/div-cks-tracking.md``). The loop bench prints the
        tank's rest point against the transfer's lock point (toff_ps).
+       Scratch decks of the whole top level at tt put the detector's rest
+       within about 1 ps of the lock point once the replica's coupling
+       starts at its running level, which the loop bench now does
+       (``doc/notes/loop-detector-offset.md``). The replica's input
+       reaches 1.95 V once settled and 2.26 V at power-up, which is not
+       mended yet.
    * - F5
      - Every operating point of the DAC needed gmin stepping, the whole
        deck had none at ff, and the step was 0.0385 to 0.0423% without
