@@ -48,13 +48,12 @@ table.
 
 ## 3. Results
 
-Every figure below comes from the schematic (no layout is drawn yet). The
-block rows come from `.ci/run` on a clean clone, which runs
-`signoff run signoff/ilcm.toml`, and the loop rows from
-`signoff sim signoff/ilcm.toml loop --corner X` of the same revision, as
-the run column says. The worst value over tt, ss and ff is given with its
-corner. Rows of the model, the logic and the flow are not measured yet and
-stand in `signoff/pending` with every row that is not met.
+Every figure below comes from the schematic (no layout is drawn yet) and
+from one `.ci/run` on a clean clone of the revision that starts the loop
+with the CKS replica's coupling at its running level, which runs
+`signoff run signoff/ilcm.toml`. The worst value over tt, ss and ff is
+given with its corner. Rows of the model, the logic and the flow are not
+measured yet and stand in `signoff/pending` with every row that is not met.
 
 | Row | Limit | Result | Worst corner | Run | Status |
 |---|---|---|---|---|---|
@@ -68,19 +67,15 @@ stand in `signoff/pending` with every row that is not met.
 | bias_startup | ≤ 2 µs | 0.934 µs | ss | bias bench, 1 µs supply ramp | met |
 | duty | 47 to 53% | 49.16 to 50.96% | ss, sample 12 | buffer bench, 20 mismatch samples a corner | met |
 | buffer_swing | ≥ 300 mV | 526 mV | ff | buffer bench | met |
-| lock_typical | locked | not locked: slips after 29 cycles | tt | loop bench, `signoff sim ... loop --corner tt` | pending |
-| lock_corners | locked | not locked at tt or ss, ff out of range and over the bench's limit | tt, ss, ff | loop bench, `signoff sim ... loop --corner X` | pending |
-| spur | ≤ −40 dBc | −32.4 dBc (−40.3 dBc at ss, unlocked) | tt | loop bench, last 16 cycles | pending |
-| dj | ≤ 3 ps | 9.7 ps (1.86 ps at ss, unlocked) | tt | loop bench, noiseless, worst reference period of the last 16 | pending |
+| lock_typical | locked | not locked: the code overshoots from 34 to 35 and the phase walks 15 ps | tt | loop bench | pending |
+| lock_corners | locked | not locked at tt, ss one-sided (detector 22 ps off), ff injection fit failed | tt, ss, ff | loop bench | pending |
+| spur | ≤ −40 dBc | −36.2 dBc | tt | loop bench, last 16 cycles | pending |
+| dj | ≤ 3 ps | 3.75 ps | tt | loop bench, noiseless, worst reference period of the last 16 | pending |
 | power (analog blocks only) | ≤ 20 mW whole IP | 13.6 mW | tt | loop bench, VDD times mean supply current | pending (logic power not measured) |
 
 The project's own rows hold the budgets of the injection path and the
-core's device stress. They are given in the following table, all from the
-schematic. The inj and osc rows at tt and ss come from the same CI run. The
-ff column of the injection bench comes from `signoff sim`, since the CI
-run's ff injection run ran past its limit then. dac_op_direct and div_fmax
-come from `signoff sim` of the dac and div benches at each corner, since
-the CI run had no row on those benches yet.
+core's device stress. They are given in the following table, from the
+same CI run, all from the schematic.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -106,18 +101,23 @@ per-pulse transfer at each corner is plotted below
 (`doc/plots/injection_transfer.png`).
 
 The loop bench judges lock by the decision of architecture section 4, which
-also rejects a clean clock 42 ppm off (the first cut's decision passed it).
-At tt the core started at band 6, code 34, 0.025% below 16 fref, and the
-first pulse landed near the transfer's lock point, but its rest point sat
-23 ps from the steepest point and the sampler never changed its decision,
-because CKS lies about 30 ps from the D16I edge at the lock point
-(`doc/notes/loop-detector-offset.md`). The tracking filter then stepped the
-code the wrong way and the core slipped after 29 cycles. At ss the run
-stays near its rest with a spur of −40.3 dBc and 1.86 ps of dj, but still
-drifts 0.5 ps a cycle. At ff the whole deck cannot reach 3.9 GHz
-(`doc/notes/loop-ff-range.md`). The loop bench costs about 48 CPU minutes
-at tt (`doc/notes/loop-cpu.md`). The lock transient below shows the tank's
-phase against the pulse centre and the code for every cycle of the tt run.
+also rejects a clean clock 42 ppm off. At tt the core starts at band 6,
+code 34, 0.025% below 16 fref, the settle converges and the 10 ps step is
+seen whole. The sampler changes its decision where the tank crosses about
+9.6 ps after the pulse centre, 3 ps from the transfer's lock point, and the
+phase settles towards 9.9 ps at code 34. The tracking filter's frame still
+holds the votes taken before the sampler changed, so it steps to code 35,
+whose rest lies about 15 ps later, and the last 16 cycles walk from 10 to
+25 ps before it steps back (`doc/notes/loop-lock-attempts.md`). One DAC code
+moves the core by 0.067%, twice the plan's step, which doubles that walk.
+At ss the detector itself sits about 22 ps from the lock point, so the
+sampler never changes its decision. At ff the injection bench's fit inside
+the loop bench found the pulses covering only 66% of the half period,
+because the tuning runs start from the transient operating point and read
+the core high (`doc/notes/loop-ff-range.md`). The loop bench costs about
+48 CPU minutes at tt (`doc/notes/loop-cpu.md`), and the CI run above took
+79 minutes on 8 cores. The lock transient below shows the tank's phase
+against the pulse centre and the code for every cycle of the tt run.
 
 Until the sequencer exists, the bench itself picks the divider's lock state
 by delaying the reference once by whole half output periods
