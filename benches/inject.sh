@@ -326,7 +326,8 @@ end
 let drainlow = (lowp + lown - abs(lowp - lown))/2
 
 * CKS replica coupling over the last reference period. The loop bench
-* charges the coupling to its running level from these.
+* holds CKS0 at VDD times this duty before its first edge. The swing of the
+* replica's input is printed for its oxide stress, which no row covers.
 let lastfrom = $stop - $period
 let repmax = 0
 let repmin = 0

@@ -24,3 +24,9 @@ needs about 3% more at the low end.
 `signoff sim signoff/ilcm.toml loop --corner ff`, tuning runs of the whole
 top level at 200 steps a cycle, schematic, against the osc bench at ff in
 the CI run of the same revision.
+
+In the CI run of the revision that holds CKS0 at its mean before the first
+edge, the ff loop bench stopped earlier: the injection bench it calls fitted
+pulses that covered only 66% of the half period, because its tuning runs
+start from the same transient operating point and set the reference for a
+core that reads high.
