@@ -9,6 +9,9 @@
 # and 1 pF filter sets the impedance that the knob switches see, and two
 # transients of core and DAC together check the swap (dac_check_pct).
 #
+# The tank carries the loads of the top level: the lane buffer whole and
+# the divider's input stage, its own devices copied from ilcm_div.
+#
 # Every measure is preset to a value it cannot return and checked after it
 # runs, because a failed .meas keeps its old value. A failed measure counts
 # in sim_failures, and any count fails the bench.
@@ -124,6 +127,42 @@ END {
 devices=$(wc -l < "$stress_names")
 
 # ------------------------------------------------------------------------
+# Divider input stage
+# ------------------------------------------------------------------------
+# Coupling, clock bias, swap switches and the CML /2 of ilcm_div, with the
+# swap held in its POL-low state. The TSPC counter and the CKS replica are
+# left out, because the whole divider has no direct operating point at ff
+# and its transient fallback leaves the knob nodes (NK, 0.3 Mohm) off their
+# bias. On the whole top level that read 0.8% high at ff.
+divin=$run_dir/divin.spice
+awk -v want="XRB1 XRB2 XCB XCA XCN XRA XRN XS1 XS2 XS3 XS4 CWP CWN XLM XLS CWSP CWSN" '
+{ sub(/[;$].*/, "") }
+/^\+/ { if (keep) lines[count - 1] = lines[count - 1] " " substr($0, 2); next }
+tolower($1) == ".subckt" { inside = (tolower($2) == "ilcm_div"); keep = 0; next }
+tolower($1) == ".ends" { inside = 0; keep = 0; next }
+inside {
+    keep = 0
+    split(want, names, " ")
+    for (k in names) if (toupper($1) == names[k]) keep = 1
+    if (!keep) next
+    if ($1 ~ /^[xX][sS][1-4]$/) {
+        if (tolower($3) == "pola") $3 = "VSS"
+        else if (tolower($3) == "polb") $3 = "VDD"
+        else { print "osc: swap switch " $1 " has gate " $3 > "/dev/stderr"; bad = 1 }
+    }
+    found[toupper($1)] = 1
+    lines[count++] = $0
+}
+END {
+    split(want, names, " ")
+    for (k in names) if (!(names[k] in found)) { print "osc: no " names[k] " in ilcm_div" > "/dev/stderr"; bad = 1 }
+    if (bad) exit 1
+    print ".subckt osc_divin VDD VSS VBN INP INN"
+    for (i = 0; i < count; i++) print lines[i]
+    print ".ends osc_divin"
+}' "$SIGNOFF_NETLIST" > "$divin" || fail "could not copy the divider input stage"
+
+# ------------------------------------------------------------------------
 # Points
 # ------------------------------------------------------------------------
 # every code on bands 0 and 15, codes 0, 32 and 63 on the others
@@ -168,6 +207,7 @@ bias() {
     cat <<EOF
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $divin
 .option method=trap noinit
 
 * supply and unit bias
@@ -186,11 +226,13 @@ core() {
 Xosc     vdd 0 vbn outp outn ct vpw inj vfb band3 band2 band1 band0  ilcm_osc
 Xcoil    outp outn ct                                            ilcm_coil
 
-* divider clock pair and AC-coupled buffer input, 20 fF each a side
-Cdivp    outp  0     20f
-Cdivn    outn  0     20f
-Cbufp    outp  0     20f
-Cbufn    outn  0     20f
+* Divider input, lane buffer and their wire, as in ilcm_top. They run
+* from their own supply so that i(vdd) stays the core's current.
+Vddload  vddload 0   {vdd}
+Xdivin   vddload 0 vbn outp outn                                 osc_divin
+Xbuf     vddload 0 vbn outp outn 0 0 lanep lanen                 ilcm_buf
+Clanep   lanep 0     100f
+Clanen   lanen 0     100f
 Cwirep   outp  0     4f
 Cwiren   outn  0     4f
 

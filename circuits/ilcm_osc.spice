@@ -13,10 +13,11 @@
 XMP   OUTP GP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.18 nf=24 ad=30 as=30 pd=132 ps=132
 XMN   OUTN GN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=120 l=0.18 nf=24 ad=30 as=30 pd=132 ps=132
 
-* tail: 18 units of VBN, 0.9 mA on band 0
-XMT   TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=72 l=1 nf=18 ad=18 as=18 pd=81 ps=81
+* tail: 21 units of VBN, 1.05 mA on band 0, which holds the start margin
+* at 2.1 (ss) with the divider's and buffer's inputs on the tank
+XMT   TAIL VBN VSS VSS sky130_fd_pr__nfet_01v8 w=84 l=1 nf=21 ad=21 as=21 pd=94 ps=94
 
-* Band segments add half a unit a band, 1.25 mA on band 15. The tank's
+* Band segments add half a unit a band, 1.4 mA on band 15. The tank's
 * parallel resistance falls with its capacitance, so a tail that grows with
 * the band holds the amplitude near 1.0 V differential peak on every band
 * and leaves the lowest band its start margin.
@@ -166,9 +167,10 @@ XR3B  BB3 BI3 VSS sky130_fd_pr__res_high_po_0p35 l=37
 XI3N  BI3 BAND3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.6 ps=1.6
 XI3P  BI3 BAND3 CT VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.3 as=0.3 pd=2.6 ps=2.6
 
-* fixed tank capacitance: 78 fF, sets the top band
-XCTP  OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-XCTN  OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+* fixed tank capacitance: 72 fF, sets the top band with the divider's and
+* buffer's inputs on the tank
+XCTP  OUTP VSS sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
+XCTN  OUTN VSS sky130_fd_pr__cap_mim_m3_1 w=5.85 l=5.85
 
 * ------------------------------------------------------------------------
 * Injection switch

@@ -5,22 +5,37 @@
 At ff the reference is 243.75 MHz, so the core must reach 3.900 GHz. The
 loop bench's tuning runs on the whole top level read 3.9775 GHz at band 15,
 code 32 and 3.9489 GHz at band 15, code 63, 1.25% above the target at the
-lowest setting. The osc bench, with the core, coil and DAC alone and the
-divider and buffer as 20 fF loads, reads 3.841 GHz at ff (row range_low,
-met). Part of the gap is integration error, since the osc bench runs at 50
-steps a cycle and reads up to 0.13% low. The rest, about 2.6%, is between
-the osc bench's loads and the top level's (the divider's and buffer's real
-inputs, the samplers' loads, the injection switch and its replica, the
-wire loads), and is not analysed yet.
+lowest setting, while the osc bench read 3.841 GHz at ff (row range_low).
+
+Two causes were found (osc-top-loads.md). The larger one is in the tuning
+runs themselves. The whole deck has no direct operating point at ff, and the
+200 ns transient fallback ends before the DAC settles (VFB 0.941 V at code 32
+and 1.139 V at code 63, against 1.19 and 1.45 V) and in mid-oscillation, with
+the knob's switch nodes up to 0.53 V off their bias. The 5 ns runs then read
+the knob near its centre whatever the code. Started from its operating point
+with VFB at the code's level, the whole top level runs at 3.834 GHz at band
+15, code 63. The smaller cause is the osc bench's loads. The divider's input
+weighs about 10 fF a side more than the bench's 20 fF and the buffer's about
+6 fF less, so the bench read 0.3% high at ff on band 15 and 0.4% high at ss on
+band 0, where range_high is set.
 
 ## 2. Fix
 
-Not made. The osc bench must load the core as the top level does before
-range_low can be trusted, and the bank or the fixed tank capacitance then
-needs about 3% more at the low end.
+The osc bench now loads the tank with the lane buffer and a copy of the
+divider's input stage, and agrees with the whole top level within 0.07% at
+ff and 0.02% at ss. The core's fixed tank MIM went from 77 to 72 fF a side and
+its tail from 18 to 21 units, which re-centres the range and restores the
+start margin that the real loads take. The whole top level, started from
+its operating point, now runs at 3.852 GHz at ff on band 15, code 63 and at
+4.152 GHz at ss on band 0, code 0 (scratch, 200 steps a cycle, schematic).
+
+The loop bench's tuning runs at ff still start from the transient fallback,
+so they read high until the deck's operating point at ff is fixed
+(loop-ff-op.md) or the runs wait for VFB and the knob nodes to settle.
 
 ## 3. Run
 
 `signoff sim signoff/ilcm.toml loop --corner ff`, tuning runs of the whole
-top level at 200 steps a cycle, schematic, against the osc bench at ff in
-the CI run of the same revision.
+top level at 200 steps a cycle, schematic. Scratch copies of the tuning deck
+at band 15, code 63 with and without the DAC, and the osc bench at tt, ss
+and ff (osc-top-loads.md), schematic.
