@@ -31,7 +31,10 @@ its operating point, now runs at 3.852 GHz at ff on band 15, code 63 and at
 
 The loop bench's tuning runs at ff still start from the transient fallback,
 so they read high until the deck's operating point at ff is fixed
-(loop-ff-op.md) or the runs wait for VFB and the knob nodes to settle.
+(loop-ff-op.md) or the runs wait for VFB and the knob nodes to settle. The
+injection bench holds VFB with a source but starts from the same fallback,
+and a scratch deck built as its tuning run read 0.8% high at ff on band 15,
+code 63 (3.8649 against 3.8343 GHz from the operating point).
 
 ## 3. Run
 
