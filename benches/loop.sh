@@ -367,3 +367,4 @@ awk -v lock="$theta_lock_ps" '$1 == "tank_rest_ps" { printf "toff_ps = %.3f\n", 
 echo "inj_beta = $beta"
 echo "inj_c_over_a = $c_over_a"
 awk '$1 == "half_periods" { print "lock_state_half_periods = " $2 }' "$run_dir/loop_events.txt"
+awk '$1 == "cycle" && $4 == "votes" { votes = $5 } END { print "track_votes_end = " votes + 0 }' "$run_dir/loop_events.txt"

@@ -105,7 +105,8 @@ module ilcm_loop_stim (
         forever begin
             ref_clock = 1'b1;
             cycle = cycle + 1;
-            $fdisplay(events, "cycle %0d %.3f", cycle, $realtime);
+            $fdisplay(events, "cycle %0d %.3f votes %0d code %0d", cycle, $realtime,
+                      track.votes, code_out);
             if (cycle == `SETTLE_CYCLES + 1) begin
                 hold = 1'b0;
                 $fdisplay(events, "t0_ps %.3f", $realtime);

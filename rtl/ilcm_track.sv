@@ -2,10 +2,10 @@
 // ilcm_track.sv    bang-bang integral frequency tracking filter
 // ----------------------------------------------------------------------------
 // BBI is 1 when D16I was already high at the sampling edge, so the core runs
-// fast. CODE counts towards a slower core, so a majority of ones moves it up.
+// fast. CODE counts towards a slower core, so a surplus of ones moves it up.
 
 module ilcm_track #(
-    parameter int FRAME = 4                  // CK4 cycles a decision frame
+    parameter int LIMIT = 8                  // net votes a step
 ) (
     input  logic       clk,                  // CK4
     input  logic       rst_n,
@@ -32,49 +32,46 @@ module ilcm_track #(
     end
 
     // ------------------------------------------------------------------------
-    // Decision frame
+    // Vote accumulator
     // ------------------------------------------------------------------------
-    localparam int COUNT_BITS = $clog2(FRAME + 1) + 1;
+    // Each CK4 cycle adds one vote. The code steps when LIMIT more votes of
+    // one sign than of the other have gathered since the last step, and the
+    // count starts again from zero. Votes taken while the phase still moves
+    // after a step then delay the next step instead of repeating it, and the
+    // tracking stays well below the injection's own bandwidth.
+    localparam int COUNT_BITS = $clog2(LIMIT + 1) + 1;
 
-    logic [$clog2(FRAME)-1:0]       phase;
-    logic signed [COUNT_BITS-1:0]   votes;
-    logic signed [COUNT_BITS-1:0]   votes_next;
-    logic                           frame_end;
+    logic signed [COUNT_BITS-1:0] votes;
+    logic signed [COUNT_BITS-1:0] votes_next;
+    logic                         step_up;
+    logic                         step_down;
 
     assign votes_next = votes + (bbi_sync ? COUNT_BITS'(1) : -COUNT_BITS'(1));
-    assign frame_end  = (phase == ($clog2(FRAME))'(FRAME - 1));
+    assign step_up    = votes_next >= COUNT_BITS'(LIMIT);
+    assign step_down  = votes_next <= -COUNT_BITS'(LIMIT);
 
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            phase <= '0;
+        if (!rst_n)
             votes <= '0;
-        end else if (hold) begin
-            phase <= '0;
+        else if (hold || step_up || step_down)
             votes <= '0;
-        end else if (frame_end) begin
-            phase <= '0;
-            votes <= '0;
-        end else begin
-            phase <= phase + 1'b1;
+        else
             votes <= votes_next;
-        end
     end
 
     // ------------------------------------------------------------------------
-    // Code accumulator
+    // Code
     // ------------------------------------------------------------------------
-    // One step at most a frame, held at either rail.
+    // Held at either rail.
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
             code <= 6'd32;
-        end else if (hold) begin
+        else if (hold)
             code <= code_init;
-        end else if (frame_end) begin
-            if (votes_next > 0 && code != 6'd63)
-                code <= code + 1'b1;
-            else if (votes_next < 0 && code != 6'd0)
-                code <= code - 1'b1;
-        end
+        else if (step_up && code != 6'd63)
+            code <= code + 1'b1;
+        else if (step_down && code != 6'd0)
+            code <= code - 1'b1;
     end
 
 endmodule

@@ -2,15 +2,15 @@
 // ilcm_track_tb.sv    self-checking testbench of the tracking filter
 // ----------------------------------------------------------------------------
 // Every check compares an exact code after a known number of CK4 cycles, so a
-// filter with half or double the loop gain fails. A frame is FRAME = 4 CK4
-// cycles, and BBI reaches the vote two CK4 cycles late through the
+// filter with half or double the loop gain fails. A step needs LIMIT = 8 net
+// votes, and BBI reaches the vote two CK4 cycles late through the
 // synchroniser.
 
 `timescale 1ns/1ps
 
 module ilcm_track_tb;
 
-    localparam int FRAME = 4;
+    localparam int LIMIT = 8;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -40,7 +40,7 @@ module ilcm_track_tb;
     endtask
 
     // Hold loads the preset while the synchroniser fills with the first
-    // decision, so the first frame after release is one-sided.
+    // decision, so the votes after release are one-sided.
     task automatic start(input int preset, input bit decision);
         hold = 1'b1;
         code_init = 6'(preset);
@@ -52,22 +52,19 @@ module ilcm_track_tb;
     // ------------------------------------------------------------------------
     // Reference model for the random case
     // ------------------------------------------------------------------------
-    // Votes of FRAME synchronised decisions, one step towards their sign at
-    // the frame's end, held at the rails.
+    // One synchronised vote a cycle, a step towards their sign when LIMIT
+    // net votes have gathered, the count cleared on a step, held at the rails.
     int model_code;
     int model_votes;
-    int model_phase;
     bit model_pipe[2];
 
     task automatic model_clock();
         model_votes += model_pipe[1] ? 1 : -1;
-        if (model_phase == FRAME - 1) begin
+        if (model_votes >= LIMIT || model_votes <= -LIMIT) begin
             if (model_votes > 0 && model_code < 63) model_code++;
             else if (model_votes < 0 && model_code > 0) model_code--;
             model_votes = 0;
-            model_phase = 0;
-        end else
-            model_phase++;
+        end
         model_pipe[1] = model_pipe[0];
         model_pipe[0] = bbi;
     endtask
@@ -89,31 +86,33 @@ module ilcm_track_tb;
         start(20, 1'b1);
         check("hold loads the preset", 20);
 
-        // fast core: one step up at the end of every frame
-        cycles(FRAME - 1);
-        check("no step before the first frame ends", 20);
+        // fast core: one step up every LIMIT cycles
+        cycles(LIMIT - 1);
+        check("no step before LIMIT votes", 20);
         cycles(1);
-        check("one step after one frame of ones", 21);
-        cycles(4 * FRAME);
-        check("five steps after five frames of ones", 25);
+        check("one step after LIMIT ones", 21);
+        cycles(4 * LIMIT);
+        check("five steps after five times LIMIT ones", 25);
 
-        // slow core: the first frame holds two old and two new decisions
+        // slow core: two late ones still reach the votes after the change
         bbi = 1'b0;
-        cycles(FRAME);
-        check("a tied frame holds the code", 25);
-        cycles(11 * FRAME);
-        check("eleven steps after eleven frames of zeros", 14);
+        cycles(LIMIT + 3);
+        check("two late ones hold the code for LIMIT + 3 cycles", 25);
+        cycles(1);
+        check("one step down after LIMIT + 4 cycles", 24);
+        cycles(10 * LIMIT);
+        check("ten more steps after ten times LIMIT zeros", 14);
 
-        // three ones in four: up a step a frame
+        // three ones in four: two net votes every four cycles
         start(40, 1'b1);
-        for (int i = 0; i < 6 * FRAME; i++) begin
-            bbi = (i % FRAME) != 1;
+        for (int i = 0; i < 96; i++) begin
+            bbi = (i % 4) != 1;
             cycles(1);
         end
-        check("a majority of ones steps once a frame", 46);
+        check("three ones in four step once in 16 cycles", 46);
 
         // alternate decisions hold the code exactly
-        // The toggling starts under hold, so every frame sees two of each.
+        // The toggling starts under hold, so the votes never pass one.
         hold = 1'b1;
         code_init = 6'd30;
         for (int i = 0; i < 3; i++) begin
@@ -121,7 +120,7 @@ module ilcm_track_tb;
             cycles(1);
         end
         hold = 1'b0;
-        for (int i = 0; i < 16 * FRAME; i++) begin
+        for (int i = 0; i < 64; i++) begin
             bbi = ~bbi;
             cycles(1);
         end
@@ -129,22 +128,21 @@ module ilcm_track_tb;
 
         // rails
         start(61, 1'b1);
-        cycles(2 * FRAME);
+        cycles(2 * LIMIT);
         check("two steps to the top rail", 63);
-        cycles(6 * FRAME);
+        cycles(6 * LIMIT);
         check("code holds at 63", 63);
 
         start(2, 1'b0);
-        cycles(2 * FRAME);
+        cycles(2 * LIMIT);
         check("two steps to the bottom rail", 0);
-        cycles(6 * FRAME);
+        cycles(6 * LIMIT);
         check("code holds at 0", 0);
 
         // random decisions against the model
         start(32, 1'b1);
         model_code = 32;
         model_votes = 0;
-        model_phase = 0;
         model_pipe[0] = 1'b1;
         model_pipe[1] = 1'b1;
         settled = 1;
@@ -160,7 +158,7 @@ module ilcm_track_tb;
             $display("FAIL random decisions: code left the model during the run");
         end
 
-        // asynchronous reset in the middle of a frame
+        // asynchronous reset between steps
         #3 rst_n = 1'b0;
         #1;
         check("reset acts without a clock", 32);
