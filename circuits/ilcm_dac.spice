@@ -11,7 +11,8 @@
 * Low-density bias
 * ------------------------------------------------------------------------
 * VPO feeds the output pull-up alone, so that VFB steps do not kick the
-* sources on VPL through their drain capacitance.
+* sources on VPL through their drain capacitance. VNL sets the string
+* sinks, so their current is a copy of VBN's at every corner.
 XBN1     VPL    VBN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=0.84 l=1 nf=2      ad=0.122 as=0.244 pd=1.42 ps=2.84  $ two unit-width fingers for matching
 XBP1     VPL    VPL    VDD    VDD  sky130_fd_pr__pfet_01v8      w=16.8 l=1 nf=14     ad=2.44 as=2.78 pd=20.9 ps=23.8  $ 0.63 uA/um: 0.15 V Vsd is enough
 XBP2     VNL    VPL    VDD    VDD  sky130_fd_pr__pfet_01v8      w=8.4 l=1 nf=7       ad=1.39 as=1.39 pd=11.9 ps=11.9  $ 5.25 uA
@@ -32,38 +33,28 @@ XRK      REP    REP    RLV    VSS  sky130_fd_pr__nfet_01v8      w=16 l=0.15 nf=2
 XRL      RLV    RLV    VSS    VSS  sky130_fd_pr__nfet_01v8_lvt  w=4 l=1              ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sets the level, 1.16 V at tt
 
 * ------------------------------------------------------------------------
-* Span current
+* String currents
 * ------------------------------------------------------------------------
-* An LVT follower holds XR at VBN less its own Vgs. The current follows
-* that difference over R, so the span it sets is free of the resistor
-* corner. One device and no loop, so its operating point is defined.
-XVP      GR     GR     VDD    VDD  sky130_fd_pr__pfet_01v8      w=8.4 l=1 nf=7       ad=1.39 as=1.39 pd=11.9 ps=11.9  $ 2.5 uA at tt
-XVN      GR     VBN    XR     VSS  sky130_fd_pr__nfet_01v8_lvt  w=8 l=1 nf=2         ad=1.16 as=2.32 pd=8.58 ps=17.2
-XRR      XR     VSS    VSS    sky130_fd_pr__res_high_po_0p35 l=125  $ 140 kohm
-
-* copy into the sink gate line
-XSP      VSN    GR     VDD    VDD  sky130_fd_pr__pfet_01v8      w=8.4 l=1 nf=7       ad=1.392 as=1.392 pd=11.92 ps=11.92
-XSN      VSN    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=8.4 l=1 nf=7       ad=1.39 as=1.39 pd=11.9 ps=11.9
-XCSN     VSN    VSS    sky130_fd_pr__cap_mim_m3_1 w=10 l=10  $ 200 fF against band-switch kicks
-
-* String foot. XRB carries about half of the string current and ties T0
-* to VSS through a resistor. That half follows T32, which the loop holds
-* nearly flat over the corners, and the sink half follows XR, which
-* rises at ss and falls at ff, so the span narrows at ff as the knob
-* curves ask. The BAND cells add sink current, so the span at band 15 is
-* about 11% wider than at band 0, because the knob gain in %/V falls as
-* the bank adds capacitance. Each cell switches in its drain through a
-* 0.5 um switch, so an off cell rests at VSS.
-XRB      T0     VSS    VSS    sky130_fd_pr__res_high_po_0p35 l=28.7  $ 32 kohm
-XSB      T0     VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=33.6 l=1 nf=28     ad=4.872 as=5.22 pd=41.72 ps=44.7  $ 10 uA at tt
+* The lower half carries the VNL sinks alone, so its span follows the
+* res_high_po corner (+16% at ss, -14% at ff) as the knob curves ask
+* below code 32. XRM adds T32 over res_high_po to the upper half, which
+* leaves that span nearer flat (+10%, -9%). Each BAND unit adds 3.4% of
+* the sink current, for 1.5 times the lower span and 1.37 times the
+* upper at band 15. A foot resistor to VSS was left out, since its
+* current rose at ff and undid the corner law. Cells switch in their
+* drains, so an off cell rests at VSS. Every switch is 2 um, because a
+* band change already moves T32 by about 50 mV and a 16 um gate first
+* kicked it 55 mV the other way. At 0.84 um the direct op failed at ff.
+XRM      T32    VSS    VSS    sky130_fd_pr__res_high_po_0p35 l=185  $ 185 kohm
+XSB      T0     VNL    VSS    VSS  sky130_fd_pr__nfet_01v8      w=15.6 l=1 nf=13     ad=2.44 as=2.44 pd=20.9 ps=20.9  $ 9.2 uA at tt
 XSW0     T0     BAND0  SD0    VSS  sky130_fd_pr__nfet_01v8      w=2 l=0.5            ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSC0     SD0    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=1.2 l=2.25         ad=0.348 as=0.348 pd=2.98 ps=2.98  $ long, for a BAND step near 0.75% of span
-XSW1     T0     BAND1  SD1    VSS  sky130_fd_pr__nfet_01v8      w=4 l=0.5            ad=1.16 as=1.16 pd=8.58 ps=8.58
-XSC1     SD1    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=2.4 l=2.25 nf=2    ad=0.348 as=0.696 pd=2.98 ps=5.96
-XSW2     T0     BAND2  SD2    VSS  sky130_fd_pr__nfet_01v8      w=8 l=0.5            ad=2.32 as=2.32 pd=16.6 ps=16.6
-XSC2     SD2    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.8 l=2.25 nf=4    ad=0.696 as=1.044 pd=5.96 ps=8.94
-XSW3     T0     BAND3  SD3    VSS  sky130_fd_pr__nfet_01v8      w=16 l=0.5           ad=4.64 as=4.64 pd=32.6 ps=32.6
-XSC3     SD3    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=9.6 l=2.25 nf=8    ad=1.392 as=1.74 pd=11.92 ps=14.9
+XSC0     SD0    VNL    VSS    VSS  sky130_fd_pr__nfet_01v8      w=1.2 l=3.5          ad=0.348 as=0.348 pd=2.98 ps=2.98  $ 0.31 uA, long for matching
+XSW1     T0     BAND1  SD1    VSS  sky130_fd_pr__nfet_01v8      w=2 l=0.5            ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSC1     SD1    VNL    VSS    VSS  sky130_fd_pr__nfet_01v8      w=2.4 l=3.5 nf=2    ad=0.348 as=0.696 pd=2.98 ps=5.96
+XSW2     T0     BAND2  SD2    VSS  sky130_fd_pr__nfet_01v8      w=2 l=0.5            ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSC2     SD2    VNL    VSS    VSS  sky130_fd_pr__nfet_01v8      w=4.8 l=3.5 nf=4    ad=0.696 as=1.044 pd=5.96 ps=8.94
+XSW3     T0     BAND3  SD3    VSS  sky130_fd_pr__nfet_01v8      w=2 l=0.5            ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSC3     SD3    VNL    VSS    VSS  sky130_fd_pr__nfet_01v8      w=9.6 l=3.5 nf=8    ad=1.392 as=1.74 pd=11.92 ps=14.9
 
 * ------------------------------------------------------------------------
 * Top-end loop
@@ -72,6 +63,9 @@ XSC3     SD3    VSN    VSS    VSS  sky130_fd_pr__nfet_01v8      w=9.6 l=2.25 nf=
 * loop drives the top of the string through the follower XPF until XMF's
 * source sits on REP, so VFB at code 32 equals REP at every band and the
 * string's top end is a low-impedance node.
+* Each code change kicks the whole string by several mV, and the loop
+* integrates that kick. Keep XCC at 1 pF, because at 0.2 or 0.5 pF the
+* loop followed the kick further and VFB read worse 19 ns later.
 XMS      RF     VPL    VDD    VDD  sky130_fd_pr__pfet_01v8      w=4.8 l=1 nf=4       ad=0.696 as=1.04 pd=5.96 ps=8.94  $ 3 uA
 XMF      VSS    T32    RF     RF   sky130_fd_pr__pfet_01v8_lvt  w=2 l=0.5            ad=0.58 as=0.58 pd=4.58 ps=4.58
 XA1      OA1    REP    TL     VSS  sky130_fd_pr__nfet_01v8_lvt  w=4 l=1              ad=1.16 as=1.16 pd=8.58 ps=8.58  $ at L = 2 the op failed at ss, -40 C
@@ -85,71 +79,72 @@ XPF      VDD    OAO    T63    VSS  sky130_fd_pr__nfet_01v8_lvt  w=40 l=0.5 nf=8 
 * ------------------------------------------------------------------------
 * String
 * ------------------------------------------------------------------------
-* Graded against the core's knob sweeps (tt, ss, ff at bands 0, 8, 15)
-* for the least worst-case step at 1.04% reach each side of code 32.
-XR0      T1     T0     VSS    sky130_fd_pr__res_high_po_2p85 l=3.468
-XR1      T2     T1     VSS    sky130_fd_pr__res_high_po_2p85 l=3.411
-XR2      T3     T2     VSS    sky130_fd_pr__res_high_po_2p85 l=3.353
-XR3      T4     T3     VSS    sky130_fd_pr__res_high_po_2p85 l=3.297
-XR4      T5     T4     VSS    sky130_fd_pr__res_high_po_2p85 l=3.243
-XR5      T6     T5     VSS    sky130_fd_pr__res_high_po_2p85 l=3.191
-XR6      T7     T6     VSS    sky130_fd_pr__res_high_po_2p85 l=3.130
-XR7      T8     T7     VSS    sky130_fd_pr__res_high_po_2p85 l=3.080
-XR8      T9     T8     VSS    sky130_fd_pr__res_high_po_2p85 l=3.041
-XR9      T10    T9     VSS    sky130_fd_pr__res_high_po_2p85 l=3.008
-XR10     T11    T10    VSS    sky130_fd_pr__res_high_po_2p85 l=2.992
-XR11     T12    T11    VSS    sky130_fd_pr__res_high_po_2p85 l=2.926
-XR12     T13    T12    VSS    sky130_fd_pr__res_high_po_2p85 l=2.851
-XR13     T14    T13    VSS    sky130_fd_pr__res_high_po_2p85 l=2.809
-XR14     T15    T14    VSS    sky130_fd_pr__res_high_po_2p85 l=2.778
-XR15     T16    T15    VSS    sky130_fd_pr__res_high_po_2p85 l=2.764
-XR16     T17    T16    VSS    sky130_fd_pr__res_high_po_2p85 l=2.761
-XR17     T18    T17    VSS    sky130_fd_pr__res_high_po_2p85 l=2.746
-XR18     T19    T18    VSS    sky130_fd_pr__res_high_po_2p85 l=2.732
-XR19     T20    T19    VSS    sky130_fd_pr__res_high_po_2p85 l=2.722
-XR20     T21    T20    VSS    sky130_fd_pr__res_high_po_2p85 l=2.720
-XR21     T22    T21    VSS    sky130_fd_pr__res_high_po_2p85 l=2.690
-XR22     T23    T22    VSS    sky130_fd_pr__res_high_po_2p85 l=2.662
-XR23     T24    T23    VSS    sky130_fd_pr__res_high_po_2p85 l=2.637
-XR24     T25    T24    VSS    sky130_fd_pr__res_high_po_2p85 l=2.607
-XR25     T26    T25    VSS    sky130_fd_pr__res_high_po_2p85 l=2.585
-XR26     T27    T26    VSS    sky130_fd_pr__res_high_po_2p85 l=2.567
-XR27     T28    T27    VSS    sky130_fd_pr__res_high_po_2p85 l=2.553
-XR28     T29    T28    VSS    sky130_fd_pr__res_high_po_2p85 l=2.550
-XR29     T30    T29    VSS    sky130_fd_pr__res_high_po_2p85 l=2.536
-XR30     T31    T30    VSS    sky130_fd_pr__res_high_po_2p85 l=2.521
-XR31     T32    T31    VSS    sky130_fd_pr__res_high_po_2p85 l=2.507
-XR32     T33    T32    VSS    sky130_fd_pr__res_high_po_2p85 l=2.493
-XR33     T34    T33    VSS    sky130_fd_pr__res_high_po_2p85 l=2.480
-XR34     T35    T34    VSS    sky130_fd_pr__res_high_po_2p85 l=2.467
-XR35     T36    T35    VSS    sky130_fd_pr__res_high_po_2p85 l=2.442
-XR36     T37    T36    VSS    sky130_fd_pr__res_high_po_2p85 l=2.409
-XR37     T38    T37    VSS    sky130_fd_pr__res_high_po_2p85 l=2.377
-XR38     T39    T38    VSS    sky130_fd_pr__res_high_po_2p85 l=2.324
-XR39     T40    T39    VSS    sky130_fd_pr__res_high_po_2p85 l=2.271
-XR40     T41    T40    VSS    sky130_fd_pr__res_high_po_2p85 l=2.220
-XR41     T42    T41    VSS    sky130_fd_pr__res_high_po_2p85 l=2.168
-XR42     T43    T42    VSS    sky130_fd_pr__res_high_po_2p85 l=2.114
-XR43     T44    T43    VSS    sky130_fd_pr__res_high_po_2p85 l=2.068
-XR44     T45    T44    VSS    sky130_fd_pr__res_high_po_2p85 l=2.023
-XR45     T46    T45    VSS    sky130_fd_pr__res_high_po_2p85 l=1.981
-XR46     T47    T46    VSS    sky130_fd_pr__res_high_po_2p85 l=1.939
-XR47     T48    T47    VSS    sky130_fd_pr__res_high_po_2p85 l=1.901
-XR48     T49    T48    VSS    sky130_fd_pr__res_high_po_2p85 l=1.865
-XR49     T50    T49    VSS    sky130_fd_pr__res_high_po_2p85 l=1.832
-XR50     T51    T50    VSS    sky130_fd_pr__res_high_po_2p85 l=1.800
-XR51     T52    T51    VSS    sky130_fd_pr__res_high_po_2p85 l=1.761
-XR52     T53    T52    VSS    sky130_fd_pr__res_high_po_2p85 l=1.736
-XR53     T54    T53    VSS    sky130_fd_pr__res_high_po_2p85 l=1.715
-XR54     T55    T54    VSS    sky130_fd_pr__res_high_po_2p85 l=1.697
-XR55     T56    T55    VSS    sky130_fd_pr__res_high_po_2p85 l=1.683
-XR56     T57    T56    VSS    sky130_fd_pr__res_high_po_2p85 l=1.664
-XR57     T58    T57    VSS    sky130_fd_pr__res_high_po_2p85 l=1.658
-XR58     T59    T58    VSS    sky130_fd_pr__res_high_po_2p85 l=1.657
-XR59     T60    T59    VSS    sky130_fd_pr__res_high_po_2p85 l=1.661
-XR60     T61    T60    VSS    sky130_fd_pr__res_high_po_2p85 l=1.670
-XR61     T62    T61    VSS    sky130_fd_pr__res_high_po_2p85 l=1.674
-XR62     T63    T62    VSS    sky130_fd_pr__res_high_po_2p85 l=1.696
+* Graded against the core's knob curves with the tank loads (tt, ss, ff
+* at bands 0 and 15) for the least worst-case step at 1.02% reach each
+* side of code 32.
+XR0      T1     T0     VSS    sky130_fd_pr__res_high_po_2p85 l=5.853
+XR1      T2     T1     VSS    sky130_fd_pr__res_high_po_2p85 l=5.792
+XR2      T3     T2     VSS    sky130_fd_pr__res_high_po_2p85 l=5.733
+XR3      T4     T3     VSS    sky130_fd_pr__res_high_po_2p85 l=5.677
+XR4      T5     T4     VSS    sky130_fd_pr__res_high_po_2p85 l=5.623
+XR5      T6     T5     VSS    sky130_fd_pr__res_high_po_2p85 l=5.571
+XR6      T7     T6     VSS    sky130_fd_pr__res_high_po_2p85 l=5.521
+XR7      T8     T7     VSS    sky130_fd_pr__res_high_po_2p85 l=5.472
+XR8      T9     T8     VSS    sky130_fd_pr__res_high_po_2p85 l=5.425
+XR9      T10    T9     VSS    sky130_fd_pr__res_high_po_2p85 l=5.380
+XR10     T11    T10    VSS    sky130_fd_pr__res_high_po_2p85 l=5.336
+XR11     T12    T11    VSS    sky130_fd_pr__res_high_po_2p85 l=5.293
+XR12     T13    T12    VSS    sky130_fd_pr__res_high_po_2p85 l=5.251
+XR13     T14    T13    VSS    sky130_fd_pr__res_high_po_2p85 l=5.211
+XR14     T15    T14    VSS    sky130_fd_pr__res_high_po_2p85 l=5.172
+XR15     T16    T15    VSS    sky130_fd_pr__res_high_po_2p85 l=5.133
+XR16     T17    T16    VSS    sky130_fd_pr__res_high_po_2p85 l=5.096
+XR17     T18    T17    VSS    sky130_fd_pr__res_high_po_2p85 l=5.059
+XR18     T19    T18    VSS    sky130_fd_pr__res_high_po_2p85 l=5.024
+XR19     T20    T19    VSS    sky130_fd_pr__res_high_po_2p85 l=4.989
+XR20     T21    T20    VSS    sky130_fd_pr__res_high_po_2p85 l=4.955
+XR21     T22    T21    VSS    sky130_fd_pr__res_high_po_2p85 l=4.922
+XR22     T23    T22    VSS    sky130_fd_pr__res_high_po_2p85 l=4.869
+XR23     T24    T23    VSS    sky130_fd_pr__res_high_po_2p85 l=4.777
+XR24     T25    T24    VSS    sky130_fd_pr__res_high_po_2p85 l=4.689
+XR25     T26    T25    VSS    sky130_fd_pr__res_high_po_2p85 l=4.603
+XR26     T27    T26    VSS    sky130_fd_pr__res_high_po_2p85 l=4.521
+XR27     T28    T27    VSS    sky130_fd_pr__res_high_po_2p85 l=4.441
+XR28     T29    T28    VSS    sky130_fd_pr__res_high_po_2p85 l=4.363
+XR29     T30    T29    VSS    sky130_fd_pr__res_high_po_2p85 l=4.288
+XR30     T31    T30    VSS    sky130_fd_pr__res_high_po_2p85 l=4.214
+XR31     T32    T31    VSS    sky130_fd_pr__res_high_po_2p85 l=4.142
+XR32     T33    T32    VSS    sky130_fd_pr__res_high_po_2p85 l=2.699
+XR33     T34    T33    VSS    sky130_fd_pr__res_high_po_2p85 l=2.680
+XR34     T35    T34    VSS    sky130_fd_pr__res_high_po_2p85 l=2.663
+XR35     T36    T35    VSS    sky130_fd_pr__res_high_po_2p85 l=2.645
+XR36     T37    T36    VSS    sky130_fd_pr__res_high_po_2p85 l=2.553
+XR37     T38    T37    VSS    sky130_fd_pr__res_high_po_2p85 l=2.464
+XR38     T39    T38    VSS    sky130_fd_pr__res_high_po_2p85 l=2.379
+XR39     T40    T39    VSS    sky130_fd_pr__res_high_po_2p85 l=2.299
+XR40     T41    T40    VSS    sky130_fd_pr__res_high_po_2p85 l=2.224
+XR41     T42    T41    VSS    sky130_fd_pr__res_high_po_2p85 l=2.153
+XR42     T43    T42    VSS    sky130_fd_pr__res_high_po_2p85 l=2.086
+XR43     T44    T43    VSS    sky130_fd_pr__res_high_po_2p85 l=2.023
+XR44     T45    T44    VSS    sky130_fd_pr__res_high_po_2p85 l=1.963
+XR45     T46    T45    VSS    sky130_fd_pr__res_high_po_2p85 l=1.908
+XR46     T47    T46    VSS    sky130_fd_pr__res_high_po_2p85 l=1.855
+XR47     T48    T47    VSS    sky130_fd_pr__res_high_po_2p85 l=1.806
+XR48     T49    T48    VSS    sky130_fd_pr__res_high_po_2p85 l=1.760
+XR49     T50    T49    VSS    sky130_fd_pr__res_high_po_2p85 l=1.716
+XR50     T51    T50    VSS    sky130_fd_pr__res_high_po_2p85 l=1.676
+XR51     T52    T51    VSS    sky130_fd_pr__res_high_po_2p85 l=1.638
+XR52     T53    T52    VSS    sky130_fd_pr__res_high_po_2p85 l=1.603
+XR53     T54    T53    VSS    sky130_fd_pr__res_high_po_2p85 l=1.571
+XR54     T55    T54    VSS    sky130_fd_pr__res_high_po_2p85 l=1.541
+XR55     T56    T55    VSS    sky130_fd_pr__res_high_po_2p85 l=1.513
+XR56     T57    T56    VSS    sky130_fd_pr__res_high_po_2p85 l=1.488
+XR57     T58    T57    VSS    sky130_fd_pr__res_high_po_2p85 l=1.465
+XR58     T59    T58    VSS    sky130_fd_pr__res_high_po_2p85 l=1.445
+XR59     T60    T59    VSS    sky130_fd_pr__res_high_po_2p85 l=1.427
+XR60     T61    T60    VSS    sky130_fd_pr__res_high_po_2p85 l=1.411
+XR61     T62    T61    VSS    sky130_fd_pr__res_high_po_2p85 l=1.398
+XR62     T63    T62    VSS    sky130_fd_pr__res_high_po_2p85 l=1.387
 
 * ------------------------------------------------------------------------
 * Code complements
