@@ -106,8 +106,10 @@ XKSP  KXP VFBI KYP VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=15 as=15
 XKSN  KXN VFBI KYN VSS sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=15 as=15 pd=66 ps=66
 
 * The switch gates draw a second-harmonic current that rippled the DAC
-* output by +-70 mV, so they hang on 1 pF behind 20 kohm.
-XRFB  VFB VFBI VSS sky130_fd_pr__res_high_po_0p35 l=18.3
+* output by +-70 mV, so they hang on 1 pF. The 1 pF alone sets the gate
+* ripple, and the 1 kohm feed keeps the knob's settling near the DAC's
+* own, where 20 kohm gave a 24 ns time constant.
+XRFB  VFB VFBI VSS sky130_fd_pr__res_high_po_0p69 l=1  $ 1 kohm
 XCFB  VFBI VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 * Switch nodes sit at 0.45 of VGB (0.46 V tt), so a trough of the swing

@@ -13,7 +13,8 @@ The switch gates hang on a local node VFBI, which is VFB through 20 kohm (res_hi
 1 pF MIM to VSS. The ripple at the gates is now about 10 mV peak to peak and the frequency
 through the DAC matches an ideal source at the DAC's DC output to within 0.004%
 (dac_check_pct of the osc bench at tt, ss and ff). The DAC sees no DC load and a 20 ns time constant behind its
-own output.
+own output. The feed was later cut to 1 kohm, because the ripple at the gates is set by the
+1 pF and the 20 ns held the knob's settling (dac-step-recentred.md).
 
 ## 3. Run
 
