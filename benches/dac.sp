@@ -73,10 +73,10 @@ Xe0      r0     b0     vdd    drv
 Vid      vdd    vdda   0
 Xdac     vdda 0 vbn vbp c5 c4 c3 c2 c1 c0 b3 b2 b1 b0 vfb ilcm_dac
 
-* The core filters VFB through 20 kohm and 1 pF before its two knob
+* The core filters VFB through 1 kohm and 1 pF before its two knob
 * switches, whose channels sit at the foot level.
 Cwr      vfb    0      15f
-Xrf      vfb    vfbi   0      sky130_fd_pr__res_high_po_0p35 l=18.3
+Xrf      vfb    vfbi   0      sky130_fd_pr__res_high_po_0p69 l=1
 Xcf      vfbi   0      sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 Vkb      kb     0      0.32
 Xk1      kb     vfbi   kb     0      sky130_fd_pr__nfet_01v8 w=50 l=0.15 nf=10 ad=12.5 as=12.5 pd=55 ps=55
@@ -194,7 +194,7 @@ while k < 4
   let k = k + 1
 end
 
-* The core's knob gate (vfbi) is timed too, since its 20 kohm and 1 pF
+* The core's knob gate (vfbi) is timed too, since its 1 kohm and 1 pF
 * filter sets how fast the frequency follows.
 tran 20p 535n 0 50p
 let vstart = v(vfb)[0]
