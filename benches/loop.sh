@@ -111,9 +111,9 @@ EOF
 # ------------------------------------------------------------------------
 # At ff the whole deck has no direct operating point, and the transient
 # fallback ends long before the DAC and the knob nodes settle (0.3 Mohm
-# and 1 pF), which left the tuning runs 1.7% high. Every node of the top
-# level is therefore held by .ic during the deck's operating point, at the
-# values of three part decks cut from the deck's own text:
+# and 1 pF), which left the tuning runs up to 2.8% high. Every node of the
+# top level is therefore held by .ic during the deck's operating point, at
+# the values of three part decks cut from the deck's own text:
 #   dac   bias and DAC
 #   core  bias, injection, core, coil and buffer, VFB held
 #   div   bias, divider and samplers, tank and CKS0 held

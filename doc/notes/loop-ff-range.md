@@ -29,12 +29,11 @@ start margin that the real loads take. The whole top level, started from
 its operating point, now runs at 3.852 GHz at ff on band 15, code 63 and at
 4.152 GHz at ss on band 0, code 0 (scratch, 200 steps a cycle, schematic).
 
-The loop bench's tuning runs at ff still start from the transient fallback,
-so they read high until the deck's operating point at ff is fixed
-(loop-ff-op.md) or the runs wait for VFB and the knob nodes to settle. The
-injection bench holds VFB with a source but starts from the same fallback,
-and a scratch deck built as its tuning run read 0.8% high at ff on band 15,
-code 63 (3.8649 against 3.8343 GHz from the operating point).
+The loop and injection benches' decks at ff started from the transient
+fallback and read high (the injection bench's tuning deck 0.8% at band 15,
+code 63, 3.8649 against 3.8343 GHz from the operating point). They now hold
+their operating point at the levels of part decks and read within 0.03% of
+it (loop-ff-op.md).
 
 ## 3. Run
 
