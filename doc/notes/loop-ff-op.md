@@ -117,6 +117,22 @@ The 17 pulses landed from -1.470 to 1.455 rad of the half period, 93% of
 it, with no gap wider than 0.29 rad. The CI run described in
 loop-ff-range.md, which started from the transient fallback, covered 66%.
 
+At tt and ss the same command gave the figures in the following table
+(schematic). Run outside signoff at ss, band 0, code 32, the former and
+the present benches/inject.sh agree within 0.0002 in beta, 0.0001 in
+c_over_a, 0.005% in dip and 0.45 ps in window, with the same free-running
+error (-0.1457%).
+
+| Row | tt (band 6, code 32) | ss (band 0, code 32) |
+|---|---|---|
+| inj_beta | 0.1978 | 0.1244 |
+| inj_c_over_a | 0.0075 | 0.3063 |
+| inj_dip | 5.68% | 1.66% |
+| inj_window | 23.22 ps | 21.89 ps |
+| inj_width | 109.92 ps | 106.96 ps |
+| inj_oxide | 1.926 V | 1.840 V |
+| inj_junction | 0.176 V | 0.130 V |
+
 ## 5. Open: the loop run's start at ff
 
 In a scratch copy of the loop run's deck at ff (band 15, code 63, stand-in
