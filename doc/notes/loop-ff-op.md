@@ -120,7 +120,7 @@ loop-ff-range.md, which started from the transient fallback, covered 66%.
 At tt and ss the same command gave the figures in the following table
 (schematic). Run outside signoff at ss, band 0, code 32, the former and
 the present benches/inject.sh agree within 0.0002 in beta, 0.0001 in
-c_over_a, 0.005% in dip and 0.45 ps in window, with the same free-running
+c_over_a, 0.005 percentage points in dip and 0.45 ps in window, with the same free-running
 error (-0.1457%).
 
 | Row | tt (band 6, code 32) | ss (band 0, code 32) |
