@@ -24,10 +24,10 @@ measure=$root/build/measure/ilcm_measure
 # ------------------------------------------------------------------------
 # Run settings
 # ------------------------------------------------------------------------
-settle_cycles=6           # aligned start, lock-state choice, settle
+settle_cycles=9           # aligned start, lock-state choice, settle
 run_cycles=32             # after the phase step
 window_cycles=16          # judged over the last 16
-step_ps=10
+step_ps=10                # towards the sampler's decision point
 start_ps=3000             # free-running start-up before the first edge
 ref_edge_ps=43            # stim edge to REF pad at VDD/2: half the 75 ps ramp, 50 ohm into the pad
 
@@ -343,10 +343,13 @@ for probe in "v(xtop.d16i) $((run_cycles - 2))" "v(xtop.cks) $((run_cycles - 2))
         || fail "$column has fewer than $count edges after the step"
 done
 
+step_applied_ps=$(awk '$1 == "step_ps" { print $2 }' "$run_dir/loop_events.txt")
+[ -n "$step_applied_ps" ] || fail "the bench logic wrote no step"
+
 "$measure" loop --wave "$run_dir/loop.txt" --pos "v(lanep)" --neg "v(lanen)" \
     --ref "v(ref)" --ref-level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
     --fref "$fref" --cycles "$cycles" --window "$window_cycles" \
-    --step-cycle "$settle_cycles" --step "${step_ps}e-12" \
+    --step-cycle "$settle_cycles" --step "${step_applied_ps}e-12" \
     --tank-pos "v(xtop.outp)" --tank-neg "v(xtop.outn)" --inj "v(xtop.inj)" --inj-level "$inj_level" \
     --steepest "${steepest_ps}e-12" \
     --code "v(c5),v(c4),v(c3),v(c2),v(c1),v(c0)" --code-level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
@@ -363,7 +366,21 @@ echo "band = $band"
 echo "code_start = $code"
 awk -v f="$f_free" -v t="$target" 'BEGIN { printf "free_error_pct = %.4f\n", 100 * (f - t) / t }'
 echo "tuning_runs = $tune_count"
-awk -v lock="$theta_lock_ps" '$1 == "tank_rest_ps" { printf "toff_ps = %.3f\n", $3 - lock }' "$run_dir/figures.txt"
+# toff: the tank phase where the sampler changes its decision, against the
+# lock point. The decision logged on edge n comes from the CKS edge of the
+# cycle before, which the cycle table numbers n - 2.
+awk -F, -v lock="$theta_lock_ps" -v first="$settle_cycles" '
+    FNR == NR { if ($1 ~ /^cycle /) { split($1, word, " "); decision[word[2] - 2] = word[9] } next }
+    FNR > 1 { tank[$1] = $4 }
+    END {
+        for (k = first; (k + 1) in tank; k++)
+            if ((k in decision) && ((k + 1) in decision) && decision[k] != decision[k + 1]) {
+                sum += (tank[k] + tank[k + 1]) / 2 - lock
+                count++
+            }
+        print "bbi_changes = " count + 0
+        if (count > 0) printf "toff_ps = %.3f\n", sum / count
+    }' "$run_dir/loop_events.txt" "$run_dir/phase.csv"
 echo "inj_beta = $beta"
 echo "inj_c_over_a = $c_over_a"
 awk '$1 == "half_periods" { print "lock_state_half_periods = " $2 }' "$run_dir/loop_events.txt"

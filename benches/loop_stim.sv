@@ -79,6 +79,7 @@ module ilcm_loop_stim (
     integer events;
     real    first_edge;
     real    shift;
+    real    step;
 
     initial begin
         events = $fopen("loop_events.txt", "w");
@@ -105,8 +106,8 @@ module ilcm_loop_stim (
         forever begin
             ref_clock = 1'b1;
             cycle = cycle + 1;
-            $fdisplay(events, "cycle %0d %.3f votes %0d code %0d", cycle, $realtime,
-                      track.votes, code_out);
+            $fdisplay(events, "cycle %0d %.3f votes %0d code %0d bbi %0d", cycle, $realtime,
+                      track.votes, code_out, bbi);
             if (cycle == `SETTLE_CYCLES + 1) begin
                 hold = 1'b0;
                 $fdisplay(events, "t0_ps %.3f", $realtime);
@@ -128,9 +129,12 @@ module ilcm_loop_stim (
                 $fflush(events);
                 #(period / 2.0 + shift);
             end else if (cycle == `SETTLE_CYCLES) begin
-                $fdisplay(events, "step_ps %.3f", `STEP_PS);
+                // Step towards the sampler's decision point, so that a
+                // working detector must change its decision.
+                step = bbi ? -`STEP_PS : `STEP_PS;
+                $fdisplay(events, "step_ps %.3f", step);
                 $fflush(events);
-                #(period / 2.0 + `STEP_PS);
+                #(period / 2.0 + step);
             end else begin
                 #(period / 2.0);
             end

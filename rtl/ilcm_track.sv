@@ -5,7 +5,7 @@
 // fast. CODE counts towards a slower core, so a surplus of ones moves it up.
 
 module ilcm_track #(
-    parameter int LIMIT = 8                  // net votes a step
+    parameter int LIMIT = 16                 // net votes a step
 ) (
     input  logic       clk,                  // CK4
     input  logic       rst_n,
@@ -36,9 +36,11 @@ module ilcm_track #(
     // ------------------------------------------------------------------------
     // Each CK4 cycle adds one vote. The code steps when LIMIT more votes of
     // one sign than of the other have gathered since the last step, and the
-    // count starts again from zero. Votes taken while the phase still moves
-    // after a step then delay the next step instead of repeating it, and the
-    // tracking stays well below the injection's own bandwidth.
+    // count starts again from zero. After a step the phase takes about 35
+    // reference cycles to reach its new rest at ss (the knob's 24 ns and a
+    // correction near 0.12 a cycle), so LIMIT = 16 leaves 64 cycles between
+    // steps and votes taken on the way delay the next step instead of
+    // repeating it.
     localparam int COUNT_BITS = $clog2(LIMIT + 1) + 1;
 
     logic signed [COUNT_BITS-1:0] votes;

@@ -2,7 +2,7 @@
 // ilcm_track_tb.sv    self-checking testbench of the tracking filter
 // ----------------------------------------------------------------------------
 // Every check compares an exact code after a known number of CK4 cycles, so a
-// filter with half or double the loop gain fails. A step needs LIMIT = 8 net
+// filter with half or double the loop gain fails. A step needs LIMIT = 16 net
 // votes, and BBI reaches the vote two CK4 cycles late through the
 // synchroniser.
 
@@ -10,7 +10,7 @@
 
 module ilcm_track_tb;
 
-    localparam int LIMIT = 8;
+    localparam int LIMIT = 16;
 
     logic       clk = 1'b0;
     logic       rst_n = 1'b1;
@@ -109,7 +109,7 @@ module ilcm_track_tb;
             bbi = (i % 4) != 1;
             cycles(1);
         end
-        check("three ones in four step once in 16 cycles", 46);
+        check("three ones in four step once in 32 cycles", 43);
 
         // alternate decisions hold the code exactly
         // The toggling starts under hold, so the votes never pass one.
