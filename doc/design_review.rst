@@ -258,11 +258,19 @@ The findings and their fixes are listed in the following table.
      - A defined state for each of the DAC's loops, one string end on a
        low-impedance node, and the string current scaled by BAND.
      - ``benches/dac.sp`` fails unless the operating point is reached by a
-       direct .op, which holds at tt, ss, ff and the crossings with
-       itl1=500. The whole deck still has no direct operating point at ff,
-       so the loop and injection decks fall back to 200 ns of transient
-       operating point. code_step stays missed (0.068 to 0.080% on the osc
-       bench), a stretch row.
+       direct .op, which holds at tt, ss and ff. The string is regraded
+       for the re-centred core, with the lower half's span following the
+       resistor corner and about 50% more span at band 15 than at band 0.
+       ``signoff sim`` of the osc bench (schematic) reads code_step 0.0436,
+       0.0428 and 0.0475% and fine_span 1.081, 1.027 and 1.023% at tt, ss
+       and ff, against 0.070 to 0.078% before. code_step, a stretch row,
+       stays missed (``doc/notes/dac-step-recentred.md``). The loop and
+       injection decks solve the DAC, the core and the divider as part
+       decks first and hold the whole deck's operating point at their
+       levels, so the ff tuning runs read within 0.025% of the operating
+       point (``doc/notes/loop-ff-op.md``). The loop transient at ff still
+       stops at its first time points with the code pins on their
+       switched sources.
    * - F6
      - POL switched the /2's clock asynchronously (a runt of about 122 ps)
        and SLIP passed one minimum TSPC stage and moved D16I by two output
@@ -299,9 +307,10 @@ The findings and their fixes are listed in the following table.
      - The tracking filter's bench checked inequalities, so the filter at
        half its loop gain passed.
      - Serious
-     - The bench checks exact codes after a known number of frames.
-     - ``rtl/tb/ilcm_track_tb.sv``, tried on copies at half and double
-       gain, which fail.
+     - The bench checks exact codes after a known number of CK4 cycles.
+     - ``rtl/tb/ilcm_track_tb.sv`` in ``make test``. Copies of the filter
+       that step on 8 and on 32 net votes instead of 16 were run against it
+       and both fail.
    * - F10
      - The divider bench's speed search failed a point on purpose without
        declaring it, so its run was void under signoff.
@@ -359,10 +368,17 @@ The findings and their fixes are listed in the following table.
        still crept at the end while the code stepped one way.
      - Serious
      - A stronger and more even correction, a settle that is checked
-       before the step, and the decision of F1.
+       before the step, and the decision of F1. The tracking filter steps
+       on 16 net votes of BBI, one vote a CK4 cycle, so 64 reference
+       cycles pass between steps. The phase needs about 30 to settle after
+       a step at ss, and the former 16-cycle frame stepped again on votes
+       taken while the phase still moved (``doc/notes/loop-lock-attempts.md``).
      - The loop bench prints the phase against the reference for every
        cycle, settle included, and fails when the settle has not
-       converged before the step.
+       converged before the step. It prints the filter's votes on every
+       cycle and steps the reference towards the sampler's decision point,
+       so that BBI must change. ``rtl/tb/ilcm_track_tb.sv`` checks the
+       filter's exact codes.
 
 5. Review of the revised plan
 =============================

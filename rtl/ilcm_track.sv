@@ -36,8 +36,8 @@ module ilcm_track #(
     // ------------------------------------------------------------------------
     // Each CK4 cycle adds one vote. The code steps when LIMIT more votes of
     // one sign than of the other have gathered since the last step, and the
-    // count starts again from zero. After a step the phase takes about 35
-    // reference cycles to reach its new rest at ss (the knob's 24 ns and a
+    // count starts again from zero. After a step the phase takes about 30
+    // reference cycles to reach its new rest at ss (the knob's 9 ns and a
     // correction near 0.12 a cycle), so LIMIT = 16 leaves 64 cycles between
     // steps and votes taken on the way delay the next step instead of
     // repeating it.

@@ -13,6 +13,7 @@ each from `signoff sim signoff/ilcm.toml loop --corner X`.
 | 2 | Third tuning run, start on the tank at the lock point, lock state chosen on cycle 2 | tt band 6, code 34 (-0.025%): CKS 30 ps from the D16I edge, BBI one-sided, slip after 29 cycles, spur -32.4 dBc, dj 9.7 ps. ss band 0, code 28: 0.5 ps a cycle at the end, spur -40.3 dBc, dj 1.86 ps |
 | 3 | The CKS replica's input held at its running level until the first edge | BBI leaves 1 where the tank phase passes 7 ps against the lock point's 6.6 ps, so the detector term of attempt 2 is gone. The hold drew on the divider's clock bias and moved the tank 0.27% fast, so the tt phase fell to -28 ps before the code climbed from 34 to 36, and ss slipped in its third cycle. Neither run is a figure for the rows |
 | 4 | CKS0 held at its running mean instead (CI run on a clean clone) | tt: settle converged, the step seen as 10.0 ps, BBI changes where the tank phase passes about 9.6 ps, 3 ps from the lock point (the bench's toff_ps, the mean tank phase of the last 16 cycles against the lock point, reads 18.0 ps because the phase still walks). The code rests at 34 with the phase settling towards 9.9 ps, then the filter's frame still holds the votes of the cycles before BBI changed and steps to 35, and the phase walks to 25 ps before it steps back. locked 0, spur -36.2 dBc, dj 3.75 ps, 13.6 mW. ss: D16I sits 27 to 38 ps before CKS from the second cycle, so BBI never changes and the code steps 28 to 30 |
+| 5 | The filter's 16-cycle frame vote replaced by a vote accumulator that steps on 8 net votes, on the re-centred core | tt band 6, code 39 (-0.0003% free-running). The phase converges at code 39 and changes by 0.02 ps a cycle at cycles 30 to 34, spur -55.4 dBc, dj 1.40 ps in those periods, AM tank -43.0 / lane -68.4 dBc, 13.8 mW. The step moved the phase away from the sampler's decision point, so BBI stayed 1 and the bench stopped on its BBI check. The eighth vote came on cycle 36, two cycles before the end, and the phase then moved by 0.55 ps a cycle. The settle had also not converged on six cycles: the lock-state shift on cycle 2 moved the phase by 2.1 ps and the last three settle changes add to 2.9 ps |
 
 ## 2. Fix
 
