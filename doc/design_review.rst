@@ -242,8 +242,9 @@ The findings and their fixes are listed in the following table.
        divider's replica path is driven at the tank's amplitude.
      - ``benches/div.sp`` prints the CKS offset at every corner: -3.3 ps
        (tt), -10.3 ps (ss), +1.8 ps (ff), so tracking is still open
-       (``doc/notes/div-cks-tracking.md``). The loop bench prints the
-       tank's rest point against the transfer's lock point (toff_ps).
+       (``doc/notes/div-cks-tracking.md``). The loop bench prints toff_ps,
+       the tank phase where BBI changes against the transfer's lock point,
+       3.2 ps at tt.
        Scratch decks of the whole top level at tt put the detector's rest
        within about 1 ps of the lock point once the replica's coupling
        starts at its running level, which the loop bench now does
