@@ -17,8 +17,48 @@ The converter takes 250 to 270 ps at tt, longer than half a /2 period, so in the
 
 ## 2. Fix
 
-Not found within this run. The equal loads on D16I and CKS (div-sampler-load) are in place. The next steps are a converter fast enough to settle within a /2 half period at ss, or a copy whose converter sees the same history, for example by running the copy's latch at the /2 rate for a few cycles before each CKS0 edge.
+Not built yet. A converter that settles within each /2 half period was
+tried and is described below, but it is not in the netlist, because with
+it the divider bench at ff finds no operating point.
+
+The copy switches once a reference period from nodes that have sat at
+their rails for about 2 ns, while the divider's stages switch every
+250 ps. Three converter nodes carried most of the gap: the push-pull
+output, which also drove the SCK inverter's gates, the two PMOS mirror
+diodes, which turned fully off with the input pair and drifted towards VDD
+for as long as they were off, and OUT, which rose through the two series
+PMOS of the HOLD gate. The slave latch has the same fault to a smaller
+degree.
+
+The trial gave each mirror diode a 12.5 uA keep-alive sink, took SCK from
+OUT, made OUT a plain inverter (HOLD is tied low in both paths) and
+trimmed the copy's latch load from 3.4 to 2.8 um. The following table
+gives its figures from the divider bench, with the whole top level's rest
+point (the tank phase at which D16I meets CKS) from scratch copies of the
+loop deck, 36 ns with injection on at a fixed band and code.
+
+| Figure | tt before | tt trial | ss before | ss trial |
+|---|---|---|---|---|
+| div.cks_offset_ps | -3.33 | 4.48 | -10.27 | 1.39 |
+| div.fmax_ghz | 6.8 | 7.6 | 5.6 | 6.4 |
+| Divider and copy, mW | 2.09 | 2.29 | | |
+| Top-level rest point, ps | 10.5 | 2.4 | 23.1 | 11.2 |
+| Injection lock point, ps | 4.0 | 4.0 | -1.0 | -1.0 |
+
+At ss the gap at the top level halves but stays near 12 ps. The rest lies
+outside the divider: CKS0 in ilcm_inj moves 4.7 ps later against the pulse
+centre from tt to ss, and the lock point moves 5 ps earlier with the
+injection's c term. At ff the divider bench's transient fallback did not
+finish within its 30 minutes with the trial converter, and a 4 ns fallback
+left the 29 ns replica coupling unsettled (15.1 ps). The trial also raises
+the divider's power above the 2.0 mW of architecture section 3.6. A
+defined start for the /2 and the converter at ff, and a trim of the CKS
+delay for what lies outside the divider, are the next steps.
 
 ## 3. Run
 
 benches/div.sp through `signoff sim signoff/ilcm.toml div` at tt, ss and ff, at ss with `--at temp=-40`, and at ff with `--at temp=105 --at vdd=1.71`, schematic.
+The trial converter: `signoff sim signoff/ilcm.toml div --corner tt` and
+`--corner ss` (ff gave no figure), attempts in a 16 ns scratch copy of
+benches/div.sp, and the top level in scratch copies of the loop deck at tt
+and ss with a plain reference source and no tracking filter, schematic.
