@@ -58,6 +58,7 @@ delay for what lies outside the divider, are the next steps.
 ## 3. Run
 
 benches/div.sp through `signoff sim signoff/ilcm.toml div` at tt, ss and ff, at ss with `--at temp=-40`, and at ff with `--at temp=105 --at vdd=1.71`, schematic.
+
 The trial converter: `signoff sim signoff/ilcm.toml div --corner tt` and
 `--corner ss` (ff gave no figure), attempts in a 16 ns scratch copy of
 benches/div.sp, and the top level in scratch copies of the loop deck at tt
