@@ -361,9 +361,11 @@ The findings and their fixes are listed in the following table.
        runs at default tolerances. CI prints each bench's CPU time.
      - ``benches/cpu_time.sh`` after every CI run. See
        ``doc/notes/loop-cpu.md`` for what the 32 measured cycles cost. The
-       CI run of the revision that holds CKS0 at its mean spent 13,169 s
-       of CPU in the loop bench over three corners, and ``make test`` took
-       79 minutes on 8 cores, so this finding is still open.
+       CI run of the revision with the accumulator filter and the held
+       operating point spent 13,555 s of CPU in the loop bench over three
+       corners (41 reference cycles each, with the part decks of the held
+       operating point), and ``make test`` took 86 minutes on 8 cores, so
+       this finding is still open.
    * - F16
      - The tt loop was still pulling in when its step was applied, and
        still crept at the end while the code stepped one way.

@@ -49,29 +49,30 @@ table.
 ## 3. Results
 
 Every figure below comes from the schematic (no layout is drawn yet) and
-from one `.ci/run` on a clean clone of the revision that starts the loop
-with the CKS replica's coupling at its running level, which runs
+from one `.ci/run` on a clean clone of the revision with the vote
+accumulator filter, the regraded DAC and the held operating point, which
+runs
 `signoff run signoff/ilcm.toml`. The worst value over tt, ss and ff is
 given with its corner. Rows of the model, the logic and the flow are not
 measured yet and stand in `signoff/pending` with every row that is not met.
 
 | Row | Limit | Result | Worst corner | Run | Status |
 |---|---|---|---|---|---|
-| range_low | ≤ 3.9 GHz | 3.841 GHz | ff | osc bench | met |
-| range_high | ≥ 4.1 GHz | 4.159 GHz | ss | osc bench | met |
-| bank_step | ≤ 1.5% | 1.438% | ss | osc bench | met |
-| band_overlap | ≥ 25% | 116.3% | ss | osc bench through the DAC codes | met |
-| fine_span | ≥ 1.0% | 1.035% | ss | osc bench through the DAC codes | met |
-| start_margin | ≥ 2 | 2.116 | ss | osc bench, AC admittance at the operating point | met |
-| code_step (stretch) | ≤ 0.04% | 0.080% | ff | osc bench through the DAC codes | missed (stretch) |
+| range_low | ≤ 3.9 GHz | 3.866 GHz | ff | osc bench | met |
+| range_high | ≥ 4.1 GHz | 4.134 GHz | ss | osc bench | met |
+| bank_step | ≤ 1.5% | 1.455% | ss | osc bench | met |
+| band_overlap | ≥ 25% | 44.6% | ss | osc bench through the DAC codes | met |
+| fine_span | ≥ 1.0% | 1.023% | ff | osc bench through the DAC codes | met |
+| start_margin | ≥ 2 | 2.062 | ss | osc bench, AC admittance at the operating point | met |
+| code_step (stretch) | ≤ 0.04% | 0.0475% | ff | osc bench through the DAC codes | missed (stretch) |
 | bias_startup | ≤ 2 µs | 0.934 µs | ss | bias bench, 1 µs supply ramp | met |
 | duty | 47 to 53% | 49.16 to 50.96% | ss, sample 12 | buffer bench, 20 mismatch samples a corner | met |
 | buffer_swing | ≥ 300 mV | 526 mV | ff | buffer bench | met |
-| lock_typical | locked | not locked: the code overshoots from 34 to 35 and the phase walks 15 ps | tt | loop bench | pending |
-| lock_corners | locked | not locked at tt, ss one-sided (detector 22 ps off), ff injection fit failed | tt, ss, ff | loop bench | pending |
-| spur | ≤ −40 dBc | −36.2 dBc | tt | loop bench, last 16 cycles | pending |
-| dj | ≤ 3 ps | 3.75 ps | tt | loop bench, noiseless, worst reference period of the last 16 | pending |
-| power (analog blocks only) | ≤ 20 mW whole IP | 13.6 mW | tt | loop bench, VDD times mean supply current | pending (logic power not measured) |
+| lock_typical | locked | locked, last change 0.006 ps a cycle | tt | loop bench | met |
+| lock_corners | locked | locked at tt and ff, ss one-sided (detector 22 ps off) | tt, ss, ff | loop bench | pending |
+| spur | ≤ −40 dBc | −48.9 dBc (tt −54.9 dBc), no figure at ss | ff | loop bench, last 16 cycles | pending |
+| dj | ≤ 3 ps | 3.24 ps (tt 1.40 ps), no figure at ss | ff | loop bench, noiseless, worst reference period of the last 16 | pending |
+| power (analog blocks only) | ≤ 20 mW whole IP | 13.8 mW | tt | loop bench, VDD times mean supply current | pending (logic power not measured) |
 
 The project's own rows hold the budgets of the injection path and the
 core's device stress. They are given in the following table, from the
@@ -79,22 +80,21 @@ same CI run, all from the schematic.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| inj_beta | 0.15 to 0.30 | 0.181 | 0.108 | 0.205 | pending |
-| inj_c_over_a | ≤ 0.3 | 0.302 | 0.196 | 0.502 | pending |
-| inj_dip | ≤ 10% | 5.2% | 1.0% | 13.0% | pending |
-| inj_window | 55 to 75 ps | 18.6 ps | 36.5 ps | 78.7 ps | pending |
-| inj_width | 99 to 121 ps | 109.9 ps | 106.9 ps | 110.1 ps | met |
+| inj_beta | 0.15 to 0.30 | 0.198 | 0.124 | 0.233 | pending |
+| inj_c_over_a | ≤ 0.3 | 0.021 | 0.301 | 0.323 | pending |
+| inj_dip | ≤ 10% | 5.5% | 1.6% | 11.1% | pending |
+| inj_window | 55 to 75 ps | 19.7 ps | 19.2 ps | 71.8 ps | pending |
+| inj_width | 99 to 121 ps | 109.9 ps | 107.0 ps | 110.3 ps | met |
 | inj_oxide | ≤ 1.95 V | 1.926 V | 1.840 V | 1.989 V | pending |
-| inj_junction | ≤ 0.3 V | 0.126 V | 0.130 V | 0.206 V | met |
+| inj_junction | ≤ 0.3 V | 0.175 V | 0.130 V | 0.254 V | met |
 | inj_gate_width | 99 to 121 ps | 109.0 ps | 105.8 ps | 109.8 ps | met |
-| osc_oxide | ≤ 1.95 V | 1.816 V | 1.728 V | 1.902 V | met |
-| osc_junction | ≤ 0.3 V | 0.193 V | 0.142 V | 0.256 V | met |
+| osc_oxide | ≤ 1.95 V | 1.818 V | 1.729 V | 1.903 V | met |
+| osc_junction | ≤ 0.3 V | 0.201 V | 0.142 V | 0.265 V | met |
 | dac_op_direct | 1 | 1 | 1 | 1 | met |
 | div_fmax | ≥ 4.84 GHz | 6.8 GHz | 5.6 GHz | 7.6 GHz | met |
 
 The injection path is the first cut of the redesign in
-`doc/notes/inj-design.md`. At tt its correction per cycle is 0.18 with a
-lock range of 0.066% on the smaller side, and the tank swings 0.85 V
+`doc/notes/inj-design.md`. At tt its correction per cycle is 0.198 with a lock range of 0.097% on the smaller side, and the tank swings 0.95 V
 differential peak on the injection bench. CT sits at 1.06 V at tt (0.97 V
 at ss, 1.19 V at ff), one LVT NMOS Vgs below VDD. The injection bench's
 per-pulse transfer at each corner is plotted below
@@ -102,22 +102,22 @@ per-pulse transfer at each corner is plotted below
 
 The loop bench judges lock by the decision of architecture section 4, which
 also rejects a clean clock 42 ppm off. At tt the core starts at band 6,
-code 34, 0.025% below 16 fref, the settle converges and the 10 ps step is
-seen whole. The sampler changes its decision where the tank crosses about
-9.6 ps after the pulse centre, 3 ps from the transfer's lock point, and the
-phase settles towards 9.9 ps at code 34. The tracking filter's frame still
-holds the votes taken before the sampler changed, so it steps to code 35,
-whose rest lies about 15 ps later, and the last 16 cycles walk from 10 to
-25 ps before it steps back (`doc/notes/loop-lock-attempts.md`). One DAC code
-moves the core by 0.067%, twice the plan's step, which doubles that walk.
-At ss the detector itself sits about 22 ps from the lock point, so the
-sampler never changes its decision. At ff the injection bench's fit inside
-the loop bench found the pulses covering only 66% of the half period,
-because the tuning runs start from the transient operating point and read
-the core high (`doc/notes/loop-ff-range.md`). The loop bench costs about
-48 CPU minutes at tt (`doc/notes/loop-cpu.md`), and the CI run above took
-79 minutes on 8 cores. The lock transient below shows the tank's phase
-against the pulse centre and the code for every cycle of the tt run.
+code 42, -0.0088% from 16 fref, the settle converges and the 10 ps step is
+seen whole. The step goes towards the sampler's decision point, and the
+sampler changes its decision where the tank passes 3.4 ps from the
+transfer's lock point (toff_ps). The tracking filter steps only on 16 net
+votes of BBI, 64 reference cycles apart, because the phase needs about 30
+cycles to settle after a step at ss. It therefore holds its code through
+the 32 measured cycles, and the run judges the injection lock at the
+starting code with the filter's votes printed for every cycle
+(`doc/notes/loop-lock-attempts.md`). The phase converges to 0.006 ps a cycle
+and the core is locked, with spur -54.9 dBc and dj 1.40 ps. At ss the
+detector itself sits about 22 ps from the lock point, beyond the step's
+reach, so the sampler never changes its decision and the bench stops on its
+edge check (`doc/notes/div-cks-tracking.md`). At ff the whole deck now holds its operating point at the levels of its part decks (`doc/notes/loop-ff-op.md`), the tuning runs read true, and the core locks at band 15, code 39 with spur -48.9 dBc, but dj reads 3.24 ps against 3 ps, with the tank dipping more (AM -35.7 dBc on the tank). The loop bench costs
+about 75 CPU minutes a corner, and the CI run above took 86 minutes on 8
+cores. The lock transient below shows the tank's phase against the pulse
+centre and the code for every cycle of the tt run.
 
 Until the sequencer exists, the bench itself picks the divider's lock state
 by delaying the reference once by whole half output periods
