@@ -269,9 +269,8 @@ The findings and their fixes are listed in the following table.
        injection decks solve the DAC, the core and the divider as part
        decks first and hold the whole deck's operating point at their
        levels, so the ff tuning runs read within 0.025% of the operating
-       point (``doc/notes/loop-ff-op.md``). The loop transient at ff still
-       stops at its first time points with the code pins on their
-       switched sources.
+       point (``doc/notes/loop-ff-op.md``), and the ff loop locks in the
+       CI run.
    * - F6
      - POL switched the /2's clock asynchronously (a runt of about 122 ps)
        and SLIP passed one minimum TSPC stage and moved D16I by two output

@@ -51,8 +51,7 @@ table.
 Every figure below comes from the schematic (no layout is drawn yet) and
 from one `.ci/run` on a clean clone of the revision with the vote
 accumulator filter, the regraded DAC and the held operating point, which
-runs
-`signoff run signoff/ilcm.toml`. The worst value over tt, ss and ff is
+runs `signoff run signoff/ilcm.toml`. The worst value over tt, ss and ff is
 given with its corner. Rows of the model, the logic and the flow are not
 measured yet and stand in `signoff/pending` with every row that is not met.
 
@@ -69,7 +68,7 @@ measured yet and stand in `signoff/pending` with every row that is not met.
 | duty | 47 to 53% | 49.16 to 50.96% | ss, sample 12 | buffer bench, 20 mismatch samples a corner | met |
 | buffer_swing | ≥ 300 mV | 526 mV | ff | buffer bench | met |
 | lock_typical | locked | locked, last change 0.006 ps a cycle | tt | loop bench | met |
-| lock_corners | locked | locked at tt and ff, ss one-sided (detector 22 ps off) | tt, ss, ff | loop bench | pending |
+| lock_corners | locked | locked at tt and ff, ss one-sided (D16I 12.7 ps before CKS) | tt, ss, ff | loop bench | pending |
 | spur | ≤ −40 dBc | −48.9 dBc (tt −54.9 dBc), no figure at ss | ff | loop bench, last 16 cycles | pending |
 | dj | ≤ 3 ps | 3.24 ps (tt 1.40 ps), no figure at ss | ff | loop bench, noiseless, worst reference period of the last 16 | pending |
 | power (analog blocks only) | ≤ 20 mW whole IP | 13.8 mW | tt | loop bench, VDD times mean supply current | pending (logic power not measured) |
@@ -94,7 +93,8 @@ same CI run, all from the schematic.
 | div_fmax | ≥ 4.84 GHz | 6.8 GHz | 5.6 GHz | 7.6 GHz | met |
 
 The injection path is the first cut of the redesign in
-`doc/notes/inj-design.md`. At tt its correction per cycle is 0.198 with a lock range of 0.097% on the smaller side, and the tank swings 0.95 V
+`doc/notes/inj-design.md`. At tt its correction per cycle is 0.198 with
+a lock range of 0.097% on the smaller side, and the tank swings 0.95 V
 differential peak on the injection bench. CT sits at 1.06 V at tt (0.97 V
 at ss, 1.19 V at ff), one LVT NMOS Vgs below VDD. The injection bench's
 per-pulse transfer at each corner is plotted below
@@ -111,12 +111,16 @@ cycles to settle after a step at ss. It therefore holds its code through
 the 32 measured cycles, and the run judges the injection lock at the
 starting code with the filter's votes printed for every cycle
 (`doc/notes/loop-lock-attempts.md`). The phase converges to 0.006 ps a cycle
-and the core is locked, with spur -54.9 dBc and dj 1.40 ps. At ss the
-detector itself sits about 22 ps from the lock point, beyond the step's
-reach, so the sampler never changes its decision and the bench stops on its
-edge check (`doc/notes/div-cks-tracking.md`). At ff the whole deck now holds its operating point at the levels of its part decks (`doc/notes/loop-ff-op.md`), the tuning runs read true, and the core locks at band 15, code 39 with spur -48.9 dBc, but dj reads 3.24 ps against 3 ps, with the tank dipping more (AM -35.7 dBc on the tank). The loop bench costs
-about 75 CPU minutes a corner, and the CI run above took 86 minutes on 8
-cores. The lock transient below shows the tank's phase against the pulse
+and the core is locked, with spur -54.9 dBc and dj 1.40 ps. At ss the core rests
+at band 0, code 30 with D16I 12.7 ps before CKS, beyond the step's reach,
+so the sampler never changes its decision and the bench stops on its edge
+check (`doc/notes/div-cks-tracking.md`). At ff the whole deck now holds its
+operating point at the levels of its part decks (`doc/notes/loop-ff-op.md`),
+the tuning runs read true, and the core locks at band 15, code 39 with spur
+-48.9 dBc, but dj reads 3.24 ps against 3 ps, with the tank dipping more
+(AM -35.7 dBc on the tank). The loop bench's ngspice analyses take about
+75 CPU minutes a corner, and the CI run above took 86 minutes on 8 cores.
+The lock transient below shows the tank's phase against the pulse
 centre and the code for every cycle of the tt run.
 
 Until the sequencer exists, the bench itself picks the divider's lock state

@@ -147,6 +147,9 @@ at tt (51 against 25 s for 1 ns). Holding every node but those of
 ilcm_inj, with that block solved by gmin stepping (290 s), gave the same
 stop, so the stop does not come from the holds on the injection block. The
 former deck without holds was still in its transient fallback after 30
-minutes. Until this is fixed the loop bench cannot run at ff.
+minutes. The loop bench itself, in the CI run on a clean clone at band 15,
+code 39 with the injection bench's own figures, started and ran all 41
+cycles at ff and locked, so the stop belongs to the scratch deck's band,
+code or stand-in figures. It was not traced further.
 
 The loop bench itself was not run.

@@ -15,7 +15,7 @@ each from `signoff sim signoff/ilcm.toml loop --corner X`.
 | 4 | CKS0 held at its running mean instead (CI run on a clean clone) | tt: settle converged, the step seen as 10.0 ps, BBI changes where the tank phase passes about 9.6 ps, 3 ps from the lock point (the bench's toff_ps, the mean tank phase of the last 16 cycles against the lock point, reads 18.0 ps because the phase still walks). The code rests at 34 with the phase settling towards 9.9 ps, then the filter's frame still holds the votes of the cycles before BBI changed and steps to 35, and the phase walks to 25 ps before it steps back. locked 0, spur -36.2 dBc, dj 3.75 ps, 13.6 mW. ss: D16I sits 27 to 38 ps before CKS from the second cycle, so BBI never changes and the code steps 28 to 30 |
 | 5 | The filter's 16-cycle frame vote replaced by a vote accumulator that steps on 8 net votes, on the re-centred core | tt band 6, code 39 (-0.0003% free-running). The phase converges at code 39 and changes by 0.02 ps a cycle at cycles 30 to 34, spur -55.4 dBc, dj 1.40 ps in those periods, AM tank -43.0 / lane -68.4 dBc, 13.8 mW. The step moved the phase away from the sampler's decision point, so BBI stayed 1 and the bench stopped on its BBI check. The eighth vote came on cycle 36, two cycles before the end, and the phase then moved by 0.55 ps a cycle. The settle had also not converged on six cycles: the lock-state shift on cycle 2 moved the phase by 2.1 ps and the last three settle changes add to 2.9 ps |
 | 6 | The filter steps on 16 net votes (64 reference cycles between steps), the step goes towards the sampler's decision point, nine settle cycles | tt band 6, code 39 (-0.0003%), on the core before the DAC regrade. Settled, step seen as -10.0 ps, BBI changes once where the tank passes 7.2 ps, 3.2 ps from the lock point (toff_ps). The phase converges with no code change, last change 0.013 ps a cycle, rest 0.9 ps from the steepest point. locked 1, spur -56.4 dBc, dj 1.40 ps, AM tank -43.0 / lane -68.3 dBc, 13.8 mW, filter votes +6 at the end |
-| 6, CI | The same bench in `.ci/run` on a clean clone, with the regraded DAC, the 1 kohm knob feed and the held operating point | tt band 6, code 42 (-0.0088%): locked, last change 0.006 ps a cycle, toff 3.4 ps, spur -54.9 dBc, dj 1.40 ps, AM tank -42.9 / lane -68.1 dBc, 13.8 mW. ff band 15, code 39 (-0.0031%): locked, toff -4.2 ps, spur -48.9 dBc, dj 3.24 ps, AM tank -35.7 / lane -70.0 dBc, 15.2 mW. ss band 0, code 30: BBI 1 on every cycle, bench stopped on its edge check |
+| 6, CI | The same bench in `.ci/run` on a clean clone, with the regraded DAC, the 1 kohm knob feed and the held operating point | tt band 6, code 42 (-0.0088%): locked, last change 0.006 ps a cycle, toff 3.4 ps, spur -54.9 dBc, dj 1.40 ps, AM tank -42.9 / lane -68.1 dBc, 13.8 mW. ff band 15, code 39 (-0.0031%): locked, toff -4.2 ps, spur -48.9 dBc, dj 3.24 ps, AM tank -35.7 / lane -70.0 dBc, 15.2 mW. ss band 0, code 30: D16I rests 12.7 ps before CKS with the tank 10.0 ps after the pulse centre, BBI 1 on every cycle, bench stopped on its edge check |
 
 ## 2. Fix
 
@@ -36,12 +36,13 @@ decision within the step, and toff_ps is read where it does. Attempt 5's
 step went the other way and BBI never changed. Nine settle cycles absorb
 the 2.1 ps that the lock-state shift on cycle 2 leaves.
 
-At ss the detector itself is about 22 ps off (F4 in
+At ss D16I rests 12.7 ps before CKS in the CI run (F4 in
 `doc/design_review.rst`, `div-cks-tracking.md`), beyond the step's reach,
 and a trim of the CKS delay, set at each corner or calibrated in the
 background, is still needed there. At ff the held operating point of
-`loop-ff-op.md` gives true tuning runs, but the loop transient stops at its
-first time points.
+`loop-ff-op.md` gives true tuning runs, and the CI run locks there. A
+scratch copy of the ff loop deck had stopped at its first time points with
+the code pins on their switched sources, which the CI run did not repeat.
 
 ## 3. Run
 
