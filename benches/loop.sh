@@ -378,7 +378,8 @@ awk -v f="$f_free" -v t="$target" 'BEGIN { printf "free_error_pct = %.4f\n", 100
 echo "tuning_runs = $tune_count"
 # toff: the tank phase where the sampler changes its decision, against the
 # lock point. The decision logged on edge n comes from the CKS edge of the
-# cycle before, which the cycle table numbers n - 2.
+# cycle before, which the cycle table numbers n - 2. Changes are read from
+# the step cycle on, because the tank phase jumps across the step itself.
 awk -F, -v lock="$theta_lock_ps" -v first="$settle_cycles" '
     FNR == NR { if ($1 ~ /^cycle /) { split($1, word, " "); decision[word[2] - 2] = word[9] } next }
     FNR > 1 { tank[$1] = $4 }

@@ -5,7 +5,7 @@
 # The DAC is static at every point but holds 1,950 equations against the
 # core's 100, and its operating point often needs the transient fallback.
 # Its output is therefore read from one slow transient of the DAC alone,
-# and the core runs with VFB held at those values. The core's own 20 kohm
+# and the core runs with VFB held at those values. The core's own 1 kohm
 # and 1 pF filter sets the impedance that the knob switches see, and two
 # transients of core and DAC together check the swap (dac_check_pct).
 #
