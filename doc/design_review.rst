@@ -208,7 +208,9 @@ The findings and their fixes are listed in the following table.
      - Known-answer cases in ``measure/tests/test_lock.cpp`` (42 ppm clean
        clock, a core 16 ppm beyond its lock range, a slow slip, beta 0.15
        after a 10 ps step, a settled lock with one code of dither). The
-       loop bench at tt, ss and ff.
+       loop bench at tt, ss and ff. Clean clocks within a few ppm still
+       read locked under this decision, which G1 and H5 replace
+       (sections 7 and 8).
    * - F2
      - dj was one peak-to-peak over 16 reference periods, so drift and
        settling counted as jitter.
@@ -251,6 +253,11 @@ The findings and their fixes are listed in the following table.
        (``doc/notes/loop-detector-offset.md``). The replica's input
        reaches 1.95 V once settled and 2.26 V at power-up, which is not
        mended yet.
+       Open. In the CI run of the revision with the held operating point
+       D16I rests 12.7 ps before CKS at ss, beyond the 10 ps step, so the
+       ss loop gives no figure. The fix is now the self-calibrating
+       detector of G2 (section 7), and the case stands as lock_corners and
+       detector_mismatch in ``signoff/pending``.
    * - F5
      - Every operating point of the DAC needed gmin stepping, the whole
        deck had none at ff, and the step was 0.0385 to 0.0423% without
@@ -281,7 +288,8 @@ The findings and their fixes are listed in the following table.
      - ``benches/divstep.sp``: POL both ways at 8 tank phases and SLIP 8
        times. At tt every step is right once the divider has started, at
        ff all 32 states are reached with POL steps of 76 to 158 ps, and at
-       ss the steps are wrong. Open (``doc/notes/div-pol-retime.md``).
+       ss the steps are wrong. Open (``doc/notes/div-pol-retime.md``), and
+       listed as div_steps in ``signoff/pending``.
    * - F7
      - The loop bench did not check that D16I, CKS and BBI toggle or that
        the step was applied, ``ilcm_measure freq`` passed a waveform that
@@ -325,8 +333,10 @@ The findings and their fixes are listed in the following table.
        that falls with temperature. Not built, because both attempts at the
        second leg had no operating point (``doc/notes/inj-width-current.md``).
      - Open. ``benches/inject.sh`` prints the width at every corner (project
-       row inj_width, 106.9 to 109.9 ps at tt, ss and ff). The temperature
-       crossings are not run yet.
+       row inj_width, 106.9 to 109.9 ps at tt, ss and ff). ``make
+       crossings`` gives a gate pulse of 76.5 to 153.1 ps over the
+       crossings (``doc/crossings.md``, schematic), listed under crossings
+       in ``signoff/pending`` and carried on as G6 (section 7).
    * - F12
      - The coil's halves were not coupled, so the common-mode inductance
        was 1.25 nH instead of about 0.31 nH.
@@ -364,7 +374,7 @@ The findings and their fixes are listed in the following table.
        operating point spent 13,555 s of CPU in the loop bench over three
        corners (41 reference cycles each, with the part decks of the held
        operating point), and ``make test`` took 86 minutes on 8 cores, so
-       this finding is still open.
+       this finding is still open. It is carried on as G7 (section 7).
    * - F16
      - The tt loop was still pulling in when its step was applied, and
        still crept at the end while the code stepped one way.
@@ -473,7 +483,8 @@ the following table, with what the build did about each.
      - Partly. The built width is 106.9 to 109.9 ps at tt, ss and ff
        (row inj_width met), because the chain's stages track the current.
        The temperature-flat current and the trim are not built, and the
-       temperature crossings are not run yet.
+       gate pulse runs from 76.5 to 153.1 ps over the crossings
+       (``doc/crossings.md``).
    * - R3
      - At +10% of width the window reaches 76 to 77 ps and the dip 10.2% at
        ss, so no typical width meets both limits.
@@ -508,3 +519,191 @@ the following table, with what the build did about each.
      - Take the p-well from 0.65 CT, or limit the amplitude.
      - The injection bench measures 0.13 V at tt and ss (row inj_junction
        met). The p-well stays at 0.7 CT.
+
+7. Review of the redesigned injection path
+==========================================
+
+The revision with the redesigned injection path, the vote accumulator
+filter and the held operating point was read across its blocks, with the
+waveforms of its CI run at tt, ss and ff and further loop runs. The
+findings are listed in the following table. None of the fixes is built
+yet, so each test is the one that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - G1
+     - Made-up clean lane clocks with no injection, behind a reference
+       stepped by 10 ps, read locked at 0, -2 and +5 ppm, because the
+       decision never asks the lane to follow the step.
+     - Serious
+     - After the step the lane recovers at least 80% of it, the ratio of
+       successive changes lies within 20% of 1 - beta, and the last change
+       is below 0.1 ps a cycle.
+     - Open. Known-answer cases in ``measure/tests/test_lock.cpp``: clean
+       clocks at 0, +5, -5, 42 and 100 ppm and a core 16 ppm beyond its
+       lock range read unlocked, and locks at beta 0.10, 0.15 and 0.30
+       read locked.
+   * - G2
+     - The loop bench judges lock at the code where its tuning runs find
+       the frequency null, while a chip rests where BBI dithers: 3.4 ps
+       (tt), -4.2 ps (ff) and about 24 ps (ss) from the transfer's zero.
+       At ss one code of dither leaves the 0.043% lock range.
+     - Serious
+     - The detector calibrates itself with gated decisions and a CKS delay
+       trim (TRIM[5:0]), and the loop starts from the model's resting
+       state.
+     - Open. The detector bench's toff after calibration at tt, ss and ff,
+       over 10 mismatch seeds and at REF duties of 45% and 55%, and the
+       loop at ss from that state (detector_mismatch and lock_corners in
+       ``signoff/pending``).
+   * - G3
+     - One code moves the locked phase by about 6.7 ps (tt), 8.2 ps (ff)
+       and 10.7 ps or more (ss). A code that toggles every 64 to 80 cycles
+       is a square wander near 2 MHz that neither dj, the spur nor rj
+       sees.
+     - Serious
+     - After LOCK the code is frozen and moves only when the trim has left
+       its value at LOCK by more than one code's phase.
+     - Open. The model's TIE against REF over 10 us after LOCK, a project
+       row of 3 ps peak to peak. The model is not built.
+   * - G4
+     - CKS0 reaches the divider replica through 80 fF into 300 kohm
+       (29 ns), so CKS follows REF's duty (about 0.7 ps per 1% by
+       estimate) and its history. After a REF stop the first edge reached
+       2.26 V with 0.46 V of forward junction bias. The loop bench hides
+       this with a bench source that holds CKS0 at its running mean until
+       the first edge.
+     - Serious
+     - A DC-coupled replica input or a CKS0 pulse of fixed width, and no
+       bench element on any node of the IP.
+     - Open. A short bench of CKS against the INJ centre at REF duties of
+       45, 50 and 55% and after REF stops for 1 us, with oxide and
+       junction rows on the path, at tt, ss and ff.
+   * - G5
+     - The injection transfer is fitted at code 32, and the loop rests
+       elsewhere. c/A is -0.021 at code 32 and -0.125 at code 42 (tt), and
+       -0.323 at code 32 and -0.412 at code 39 (ff).
+     - Minor
+     - The model takes the transfer at the resting code or interpolates
+       it over the code. The fit's residual stays printed, with a bound of
+       0.15 of A.
+     - Open. The injection bench at the resting code, and the model.
+   * - G6
+     - The gate pulse, CKS and the amplitude follow the constant-gm
+       current at the crossings. The pulse is 76 to 80 ps at the hot
+       crossings with low R and C and 152 to 153 ps at the cold ones, the
+       fit fails at ss_cold and ff_rchigh, and beta is 0.085 to 0.126
+       with c/A 0.47 to 0.48 hot.
+     - Minor
+     - A width that follows the tank period (a replica chain or a trim set
+       by the logic) and a regulated amplitude, with each crossing the
+       design meets kept as a row.
+     - Open. ``make crossings`` (``doc/crossings.md``), listed under
+       crossings in ``signoff/pending``.
+   * - G7
+     - CI took 86 to 90 minutes on 8 cores and 307 CPU minutes, 172 of
+       them in the loop bench (per corner 61 minutes for 41 reference
+       cycles, 10 for tuning runs and 7 for a second injection fit).
+     - Minor
+     - The loop bench runs the specification's form (32 reference cycles
+       from the model's resting state), profiled by block, within
+       45 CPU minutes a corner. CI stays within 300 CPU minutes and
+       60 minutes on 8 cores.
+     - Open. The CPU table that ``.ci/run`` prints
+       (``benches/cpu_time.sh``).
+   * - G8
+     - ngspice lowercases the deck, so the co-simulation library's path is
+       lost in a checkout whose path holds a capital. The log says "Unable
+       to open input file" and the transient runs about 45 CPU minutes
+       with no reference before the bench fails.
+     - Minor
+     - The library is named relative to the folder where ngspice runs,
+       and the bench stops as soon as the log reports that it did not
+       load.
+     - Open. The loop bench from a checkout under a folder with capitals.
+   * - G9
+     - At ss the lane's rest creeps by about 0.03 ps a cycle from the step
+       to the end of the run, one way, and the settle had not converged.
+       At tt the creep is 0.005 ps a cycle. A node with a time constant of
+       a microsecond or more still moves from the held operating point.
+     - Serious
+     - Find the node from the slow nodes' drift over a run with no step,
+       and start from its settled value.
+     - Open. Runs with no step at tt, ss and ff, as a make target outside
+       CI, each changing its phase by less than 0.01 ps a cycle over its
+       last 16 cycles.
+
+8. Review of the calibration plan
+=================================
+
+The rewritten detector calibration and lock decision were worked by hand
+against the specification. The findings are listed in the following table.
+The frequency loop now steps the code on the difference of two trim
+registers, one set after one free window and one after two, which gives
+the drift's size and not only its sign. None of it is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - H1
+     - A time-based dead zone still toggles the code. A two-window
+       decision resolves 0.25 ps of drift, finer than the half code
+       (0.67 ps) that a frozen code leaves, so it lets go after every
+       window, and each toggle moves the rest by 6.7 to 10.7 ps.
+     - Serious
+     - No gates after LOCK, a slow trim loop on the ordinary decisions,
+       and a dead zone in size (the trim's move from its value at LOCK
+       against one code's phase).
+     - Open. The model's TIE against REF over 10 us after LOCK.
+   * - H2
+     - The trim lags each code step, whose target moves by
+       (1/beta + 4) codes of drift, 12 ps at tt. The code toggles between
+       one and two codes low, the drift peaks at 2.67 ps (-39.4 dBc), and
+       at ss the swing and the 24 ps offset filled a +/-32 ps trim.
+     - Serious
+     - Feed the trim forward on each code step, wait for two-sided trim
+       decisions before the next frequency decision, and a +/-64 ps trim.
+     - Open. The model's calibration cases and the detector bench.
+   * - H3
+     - At one gate in 32 windows, ALIGN and tracking hold 11 gates in
+       6 us, and a 24 ps offset alone needs about 15 us of trim decisions,
+       so reset to LOCK passes 40 us.
+     - Serious
+     - Gates every four windows before LOCK, and a six-gate binary search
+       for the trim.
+     - Open. The model's lock_us at every corner and reference end
+       (lock_time in ``signoff/pending``).
+   * - H4
+     - Eight free periods exceed the gap to the unstable point above 0.8
+       of the lock range at tt and 0.92 at ss, so a two-window gate near
+       the edge slips the core. After a half-period slip the trim rails
+       and its decisions balance, so nothing re-acquires.
+     - Serious
+     - No two-window gate while the one-window decisions are one-sided,
+       acquisition to within half the lock range, and loss of lock from
+       the aligned quadrant of (BBI, BBQ) or a railed trim.
+     - Open. Logic bench cases around the model.
+   * - H5
+     - The decision rejects a calibrated lock at ss. Its 0.05 ps limit on
+       the last change needs beta of 0.113 or more after 26 cycles, half a
+       code towards the small side drops the local slope to 0.106, and one
+       code puts the rest 20 ps from the steepest point.
+     - Serious
+     - The phase error is applied on the first edge from the model's
+       resting state, with the recovery, decay ratio and last-change tests
+       of G1.
+     - Open. A made-up record at beta 0.10 in
+       ``measure/tests/test_lock.cpp``.

@@ -125,7 +125,12 @@ centre and the code for every cycle of the tt run.
 
 Until the sequencer exists, the bench itself picks the divider's lock state
 by delaying the reference once by whole half output periods
-(`benches/loop_stim.sv`).
+(`benches/loop_stim.sv`). The divider's own POL and SLIP steps are run by
+`benches/divstep.sp` through `signoff sim` (schematic). At ff all 32 states
+are reached with no pulse under 231 ps, and at tt every event after the
+first SLIP steps right. At ss POL steps by one state only 7 times in 32 and
+the converter's output carries a 45.8 ps pulse, so the retimed swap is still
+open (`doc/notes/div-pol-retime.md`).
 
 ![injection transfer](doc/plots/injection_transfer.png)
 

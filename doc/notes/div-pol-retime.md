@@ -20,4 +20,4 @@ A private 20 ns deck with POL up, down and up and one SLIP (real bias, sampler l
 | divstep.runt_min_ps | 90.9 | 45.8 |
 | divstep.runt_ratio | 0.36 | 0.19 |
 
-The divider does not yet meet the aim of no short pulse. At ss the steps run from -1 to +7 states, so all 32 states are reached only by chance, and the converter's output carries a 46 ps pulse, so the clean windows move with the corner further than the placement allows. The ff corner was not run with the final circuit. A swap timed from the clock lines themselves, rather than from slipclk, is the next step.
+The divider does not yet meet the aim of no short pulse. At ss the steps run from -1 to +7 states, so all 32 states are reached only by chance, and the converter's output carries a 46 ps pulse, so the clean windows move with the corner further than the placement allows. At ff, run afterwards through `signoff sim signoff/ilcm.toml divstep --corner ff` on the same circuit (schematic), all 32 states were reached, the POL steps ran from 76.1 to 158.4 ps against 128 ps for one state, the SLIP steps from 236.5 to 259.3 ps against the 256.4 ps output period, and the narrowest pulse was 230.9 ps (0.90 of nominal). A swap timed from the clock lines themselves, rather than from slipclk, is the next step.
