@@ -270,7 +270,9 @@ stop_time=$(awk -v p="$period" -v s="$start_ps" -v n="$cycles" \
 .model tank_in    adc_bridge(in_low=0 in_high=0 rise_delay=1p fall_delay=1p)
 .model logic_out  dac_bridge(out_low=0 out_high={vdd} t_rise=30p t_fall=30p)
 .model ref_out    dac_bridge(out_low=0 out_high={vdd} t_rise=75p t_fall=75p)
-.model stim       d_cosim simulation="ivlng" sim_args=["$run_dir/loop_stim"] delay=1e-12
+* ngspice lowercases the deck's strings, so the library is named from the
+* run folder, where ngspice runs.
+.model stim       d_cosim simulation="ivlng" sim_args=["loop_stim"] delay=1e-12
 
 * The CKS replica's coupling holds 29 ns, while the operating point leaves
 * it charged as if CKS0 never switched. Left alone it would move CKS by
@@ -322,11 +324,18 @@ EOF
 hold_op "$run_dir/loop.sp" "$root/circuits/ilcm_top.spice"
 
 # progress, one line a reference cycle
-( cd "$run_dir" && ngspice -b loop.sp > loop.log 2>&1 ) &
+cd "$run_dir"
+ngspice -b loop.sp > loop.log 2>&1 &
 spice=$!
+cd "$root"
 shown=0
 while kill -0 "$spice" 2> /dev/null; do
     sleep 10
+    if grep -q -e 'Unable to open input file' -e 'mismatched XSPICE/co-simulator' "$run_dir/loop.log"; then
+        kill "$spice" 2> /dev/null || true
+        wait "$spice" 2> /dev/null || true
+        fail "the bench logic did not load, see $run_dir/loop.log"
+    fi
     [ -f "$run_dir/loop_events.txt" ] || continue
     now=$(awk '$1 == "cycle" { n = $2 } END { print n + 0 }' "$run_dir/loop_events.txt")
     [ "$now" -gt "$cycles" ] && now=$cycles
@@ -346,7 +355,9 @@ grep -q '^t0_ps' "$run_dir/loop_events.txt" || fail "the run ended before the ph
 # ------------------------------------------------------------------------
 t0=$(awk '$1 == "t0_ps" { printf "%.6e", $2 * 1e-12 }' "$run_dir/loop_events.txt")
 t_end=$(awk -v t="$t0" -v p="$period" -v n="$run_cycles" 'BEGIN { printf "%.6e", t + n * p }')
-for probe in "v(xtop.d16i) $((run_cycles - 2))" "v(xtop.cks) $((run_cycles - 2))" "v(bbi) 1"; do
+# BBI's changes are a figure (bbi_changes), not a condition, because the
+# detector's offset is judged on its own.
+for probe in "v(xtop.d16i) $((run_cycles - 2))" "v(xtop.cks) $((run_cycles - 2))"; do
     read -r column count <<< "$probe"
     "$measure" edges --wave "$run_dir/loop.txt" --col "$column" --level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
         --from "$t0" --to "$t_end" --min "$count" > /dev/null \
