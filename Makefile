@@ -8,7 +8,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 RTL        := rtl/ilcm_track.sv
 RTL_TB     := rtl/tb/ilcm_track_tb.sv
 
-.PHONY: all build loop test test-rtl lint-rtl signoff pending plots crossings clean
+.PHONY: all build loop test test-rtl lint-rtl signoff pending plots crossings profile clean
 
 all: build loop
 
@@ -56,6 +56,12 @@ pending:
 # ------------------------------------------------------------------------
 crossings: build
 	bash benches/crossings.sh
+
+# ------------------------------------------------------------------------
+# Loop deck cost by block, from the last make loop, outside CI
+# ------------------------------------------------------------------------
+profile:
+	bash benches/profile.sh
 
 # ------------------------------------------------------------------------
 # Plots (gnuplot), committed under doc/plots

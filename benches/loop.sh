@@ -370,7 +370,7 @@ step_applied_ps=$(awk '$1 == "step_ps" { print $2 }' "$run_dir/loop_events.txt")
 "$measure" loop --wave "$run_dir/loop.txt" --pos "v(lanep)" --neg "v(lanen)" \
     --ref "v(ref)" --ref-level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
     --fref "$fref" --cycles "$cycles" --window "$window_cycles" \
-    --step-cycle "$settle_cycles" --step "${step_applied_ps}e-12" \
+    --step-cycle "$settle_cycles" --step "${step_applied_ps}e-12" --beta "$beta" \
     --tank-pos "v(xtop.outp)" --tank-neg "v(xtop.outn)" --inj "v(xtop.inj)" --inj-level "$inj_level" \
     --steepest "${steepest_ps}e-12" \
     --code "v(c5),v(c4),v(c3),v(c2),v(c1),v(c0)" --code-level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \

@@ -526,8 +526,8 @@ the following table, with what the build did about each.
 The revision with the redesigned injection path, the vote accumulator
 filter and the held operating point was read across its blocks, with the
 waveforms of its CI run at tt, ss and ff and further loop runs. The
-findings are listed in the following table. None of the fixes is built
-yet, so each test is the one that will cover it.
+findings are listed in the following table. Where a fix is not built yet,
+the test named is the one that will cover it.
 
 .. list-table::
    :header-rows: 1
@@ -546,10 +546,13 @@ yet, so each test is the one that will cover it.
      - After the step the lane recovers at least 80% of it, the ratio of
        successive changes lies within 20% of 1 - beta, and the last change
        is below 0.1 ps a cycle.
-     - Open. Known-answer cases in ``measure/tests/test_lock.cpp``: clean
-       clocks at 0, +5, -5, 42 and 100 ppm and a core 16 ppm beyond its
-       lock range read unlocked, and locks at beta 0.10, 0.15 and 0.30
-       read locked.
+     - ``measure/tests/test_lock.cpp``: clean clocks at 0, +/-5, +/-42 and
+       +/-100 ppm and a core 16 ppm beyond its lock range read unlocked,
+       locks at beta 0.10, 0.15 and 0.30 read locked, and a lock judged at
+       twice its beta reads unlocked. The tt loop reads locked under it
+       (recovery 0.88, decay ratio 0.804 against 0.802), the ss loop does
+       not, because its settle had not reached its rest
+       (``doc/notes/loop-lock-decision.md``).
    * - G2
      - The loop bench judges lock at the code where its tuning runs find
        the frequency null, while a chip rests where BBI dithers: 3.4 ps
@@ -617,7 +620,10 @@ yet, so each test is the one that will cover it.
        45 CPU minutes a corner. CI stays within 300 CPU minutes and
        60 minutes on 8 cores.
      - Open. The CPU table that ``.ci/run`` prints
-       (``benches/cpu_time.sh``).
+       (``benches/cpu_time.sh``). ``benches/profile.sh`` gives the deck's
+       cost a time point by block: the divider with its samplers is the
+       largest share, then the DAC (``doc/notes/loop-cpu.md``). The loop
+       bench still runs 41 cycles.
    * - G8
      - ngspice lowercases the deck, so the co-simulation library's path is
        lost in a checkout whose path holds a capital. The log says "Unable
@@ -627,7 +633,10 @@ yet, so each test is the one that will cover it.
      - The library is named relative to the folder where ngspice runs,
        and the bench stops as soon as the log reports that it did not
        load.
-     - Open. The loop bench from a checkout under a folder with capitals.
+     - The loop bench at tt from a clone under /tmp/CapsCheck/Potter-ILCM
+       loaded its bench logic, and a deck naming a missing library printed
+       the message that the bench watches for
+       (``doc/notes/loop-cosim-path.md``).
    * - G9
      - At ss the lane's rest creeps by about 0.03 ps a cycle from the step
        to the end of the run, one way, and the settle had not converged.
@@ -647,7 +656,8 @@ The rewritten detector calibration and lock decision were worked by hand
 against the specification. The findings are listed in the following table.
 The frequency loop now steps the code on the difference of two trim
 registers, one set after one free window and one after two, which gives
-the drift's size and not only its sign. None of it is built yet.
+the drift's size and not only its sign. Only the lock decision of H5 is
+built yet.
 
 .. list-table::
    :header-rows: 1
@@ -704,6 +714,7 @@ the drift's size and not only its sign. None of it is built yet.
      - Serious
      - The phase error is applied on the first edge from the model's
        resting state, with the recovery, decay ratio and last-change tests
-       of G1.
-     - Open. A made-up record at beta 0.10 in
-       ``measure/tests/test_lock.cpp``.
+       of G1, which are built.
+     - A made-up record at beta 0.10 in ``measure/tests/test_lock.cpp``
+       reads locked. The step still follows a settle of nine cycles until
+       the loop starts at rest.

@@ -39,7 +39,7 @@ const char* const usage =
     "  ilcm_measure duty --wave F --pos COL --neg COL --from T --to T\n"
     "  ilcm_measure loop --wave F --pos LANEP --neg LANEN --ref COL --ref-level V\n"
     "                    --fref HZ --cycles N --window N --step-cycle K --step S\n"
-    "                    [--change-limit S]\n"
+    "                    --beta B [--change-limit S]\n"
     "                    [--tank-pos COL --tank-neg COL --inj COL --inj-level V\n"
     "                     [--steepest S]]\n"
     "                    [--code C5,C4,C3,C2,C1,C0 --code-level V]\n"
@@ -270,6 +270,9 @@ LoopInput loop_input(const Flags& flags, LockSettings& settings)
     settings.window = flags.count("window");
     settings.step_cycle = flags.count("step-cycle");
     settings.step = flags.number("step");
+    settings.beta = flags.number("beta");
+    if (!(settings.beta > 0.0 && settings.beta < 1.0))
+        throw UsageError("--beta must lie between 0 and 1");
     if (flags.has("change-limit"))
         settings.change_limit = flags.positive("change-limit");
     if (settings.window < 2)
@@ -380,7 +383,7 @@ void write_cycles(const std::string& path, const std::vector<CycleLine>& lines, 
 void run_loop(const std::vector<std::string>& arguments, std::ostream& out)
 {
     const Flags flags(arguments, {"wave", "pos", "neg", "ref", "ref-level", "fref", "cycles",
-                                  "window", "step-cycle", "step", "change-limit", "tank-pos",
+                                  "window", "step-cycle", "step", "beta", "change-limit", "tank-pos",
                                   "tank-neg", "inj", "inj-level", "steepest", "code",
                                   "code-level", "supply", "vdd", "phase-csv"});
     LockSettings settings;
@@ -461,7 +464,11 @@ void run_loop(const std::vector<std::string>& arguments, std::ostream& out)
         figure(report, "settled", lock.settled ? 1.0 : 0.0, 0);
         figure(report, "step_applied_ps", lock.step_applied * 1e12, 3);
         figure(report, "step_response_ps", lock.step_response * 1e12, 3);
+        figure(report, "recovery", lock.recovery, 4);
+        if (std::isfinite(lock.decay_ratio))
+            figure(report, "decay_ratio", lock.decay_ratio, 4);
         figure(report, "last_change_ps", lock.last_change * 1e12, 4);
+        figure(report, "rest_before_ps", lock.rest_before * 1e12, 3);
         figure(report, "rest_phase_ps", lock.rest_phase * 1e12, 3);
         if (tank)
             figure(report, "tank_rest_ps", lock.tank_rest * 1e12, 3);

@@ -31,6 +31,8 @@ void check_settings(const std::vector<CycleRecord>& cycles, const LockSettings& 
     if (!(settings.fref > 0.0) || settings.multiple < 1 || settings.window < 2
         || settings.rest_cycles < 1 || !(settings.change_limit > 0.0))
         throw MeasureError("lock: bad settings");
+    if (!(settings.beta > 0.0 && settings.beta < 1.0))
+        throw MeasureError("lock: beta must lie between 0 and 1");
     if (settings.step == 0.0)
         throw MeasureError("lock: the step must not be zero");
     if (settings.step_cycle < 4)
@@ -48,23 +50,12 @@ double change(const std::vector<CycleRecord>& cycles, int k, double period)
     return wrap(cycles[k].phase - cycles[k - 1].phase, period);
 }
 
-// shrink rule of lock.hpp
-bool segment_shrinks(const std::vector<double>& changes, double floor)
+double mean_phase(const std::vector<CycleRecord>& cycles, int first, int last, double period)
 {
-    const std::size_t half = changes.size() / 2;
-    if (changes.size() < 4)
-        return true;
-
-    double first = 0.0;
-    double last = 0.0;
-    bool quiet = true;
-    for (std::size_t i = 0; i < half; ++i) {
-        const double late = changes[changes.size() - half + i];
-        first += changes[i];
-        last += late;
-        quiet = quiet && late < floor;
-    }
-    return quiet || last <= 0.75 * first;
+    std::vector<double> phases;
+    for (int k = first; k < last; ++k)
+        phases.push_back(cycles[k].phase);
+    return circular_mean(phases, period);
 }
 
 }  // namespace
@@ -97,65 +88,62 @@ LockResult lock_decision(const std::vector<CycleRecord>& cycles, const LockSetti
     result.settled = result.settle_last_change < settings.settle_last * std::abs(settings.step)
                      && result.settle_movement < settings.settle_total * std::abs(settings.step);
 
-    // --- Segments between code changes -----------------------------------
+    // --- Recovery --------------------------------------------------------
 
-    const int first = count - settings.window;
-    const double floor = 0.5 * settings.change_limit;
-    result.shrinking = true;
-    std::vector<double> changes;
-    for (int k = first + 1; k <= count; ++k) {
-        if (k == count || cycles[k].code != cycles[k - 1].code) {
-            result.shrinking = result.shrinking && segment_shrinks(changes, floor);
-            changes.clear();
+    result.rest_before = cycles[step_cycle - 1].phase;
+    result.rest_phase = mean_phase(cycles, count - settings.rest_cycles, count, period);
+    result.recovery = 1.0 - std::abs(wrap(result.rest_phase - result.rest_before, period))
+                                / std::abs(settings.step);
+    result.recovered = result.recovery >= settings.recovery_min;
+
+    // --- Decay ratio -----------------------------------------------------
+
+    double product = 0.0;
+    double square = 0.0;
+    for (int k = step_cycle + 1; k + 1 < count; ++k) {
+        if (cycles[k + 1].code != cycles[k - 1].code || cycles[k].code != cycles[k - 1].code)
             continue;
-        }
-        changes.push_back(std::abs(change(cycles, k, period)));
+        const double now = change(cycles, k, period);
+        product += now * change(cycles, k + 1, period);
+        square += now * now;
     }
+    result.decay_ratio = square > 0.0 ? product / square : not_judged;
+    const double expected = 1.0 - settings.beta;
+    result.decays = std::abs(result.decay_ratio - expected) <= settings.ratio_margin * expected;
 
-    // The last change is the latest one inside a segment, and the last
-    // segment starts where the code last changed.
+    // --- Last change -----------------------------------------------------
+
     int last_inside = count - 1;
-    while (last_inside > first && cycles[last_inside].code != cycles[last_inside - 1].code)
+    while (last_inside > step_cycle && cycles[last_inside].code != cycles[last_inside - 1].code)
         --last_inside;
-    int last_segment = count - 1;
-    while (last_segment > first && cycles[last_segment - 1].code == cycles[count - 1].code)
-        --last_segment;
-
     result.last_change = std::abs(change(cycles, last_inside, period));
-    result.converged = last_inside > first && result.last_change < settings.change_limit;
+    result.converged = last_inside > step_cycle && result.last_change < settings.change_limit;
 
-    // --- Rest point ------------------------------------------------------
+    // --- Tank rest, for information --------------------------------------
 
-    const int rest_first = std::max(last_segment, count - settings.rest_cycles);
-    std::vector<double> lane;
     std::vector<double> tank;
-    for (int k = rest_first; k < count; ++k) {
-        lane.push_back(cycles[k].phase);
+    for (int k = count - settings.rest_cycles; k < count; ++k)
         tank.push_back(cycles[k].tank_phase);
-    }
-    result.rest_phase = circular_mean(lane, period);
     const bool has_tank = std::all_of(tank.begin(), tank.end(),
                                       [](double theta) { return std::isfinite(theta); });
     result.tank_rest = has_tank ? circular_mean(tank, 0.5 * period) : not_judged;
-
-    result.near_steepest = true;
     result.rest_offset = not_judged;
     if (settings.has_steepest) {
         if (!has_tank)
             throw MeasureError("lock: a steepest point needs the tank phase of every rest cycle");
         result.rest_offset = wrap(result.tank_rest - settings.steepest, 0.5 * period);
-        result.near_steepest = std::abs(result.rest_offset) <= settings.rest_limit;
     }
 
     // --- Frequency, for information --------------------------------------
 
+    const int first = count - settings.window;
     double drift = 0.0;
     for (int k = first + 1; k < count; ++k)
         drift += change(cycles, k, period);
     const double span = cycles[count - 1].reference - cycles[first].reference;
     result.frequency_error_ppm = -drift / span * 1e6;
 
-    result.locked = result.shrinking && result.converged && result.near_steepest;
+    result.locked = result.recovered && result.decays && result.converged;
     return result;
 }
 

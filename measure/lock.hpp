@@ -19,15 +19,17 @@ struct CycleRecord {
 struct LockSettings {
     double fref          = 250e6;
     int    multiple      = 16;
-    int    window        = 16;       // last cycles, judged
+    int    window        = 16;       // last cycles, for the rest after the step
     int    step_cycle    = 4;        // first cycle after the shifted edge
     double step          = 10e-12;   // reference shift, late positive
     double step_margin   = 0.2;      // of step
-    double change_limit  = 0.05e-12; // last change, a cycle
+    double beta          = 0.0;      // injection correction at the lock point
+    double ratio_margin  = 0.2;      // of 1 - beta
+    double recovery_min  = 0.8;      // of step
+    double change_limit  = 0.1e-12;  // last change, a cycle
     double settle_last   = 0.05;     // of step, last settle change
     double settle_total  = 0.10;     // of step, last three settle changes
     int    rest_cycles   = 4;
-    double rest_limit    = 15e-12;   // tank rest from the steepest point
     bool   has_steepest  = false;
     double steepest      = 0.0;
 };
@@ -35,34 +37,39 @@ struct LockSettings {
 struct LockResult {
     bool   locked;
     bool   settled;
-    bool   shrinking;
+    bool   recovered;
+    bool   decays;
     bool   converged;
-    bool   near_steepest;           // true when not judged
     double step_applied;            // t_ref[K] - t_ref[K-1] - T_ref
     double step_response;           // e_K - e_(K-1)
     double settle_last_change;
     double settle_movement;
+    double rest_before;             // e on the last cycle before K
+    double rest_phase;              // mean e over the last rest cycles
+    double recovery;                // 1 - |rest_phase - rest_before| / |step|
+    double decay_ratio;             // fitted d_(k+1) / d_k after the step, NaN without changes
     double last_change;
-    double rest_phase;              // mean e over the rest cycles
-    double tank_rest;               // mean theta there, NaN without a tank
-    double rest_offset;             // tank_rest - steepest, NaN when not judged
+    double tank_rest;               // mean theta over the last rest cycles, NaN without a tank
+    double rest_offset;             // tank_rest - steepest, NaN when not given
     double frequency_error_ppm;     // lane drift over the window
 };
 
-// The window's cycles are split where the code changes, and each segment's
-// cycle-to-cycle changes |e_k - e_(k-1)| are judged apart. A segment of four
-// or more changes shrinks when the mean change over its last half is at most
-// three quarters of the mean over its first half, or when every change of
-// its last half is below half the change limit, which is the noise floor.
-// Shorter segments are not judged. A settling record shrinks by (1 - beta)
-// each cycle and passes, and a steady drift keeps its change and fails.
+// Locked means three things after the step at cycle K:
+// - recovered: the rest over the last rest_cycles lies within
+//   (1 - recovery_min) of the step of the phase on the last cycle before
+//   K, whereas a free-running clock keeps the whole step. A settle that is
+//   still converging makes this cycle the nearest to the final rest;
+// - decays: the ratio d_(k+1) / d_k of successive changes d_k = e_k -
+//   e_(k-1), fitted by least squares over k > K, lies within ratio_margin
+//   of 1 - beta, as an injection lock's error does;
+// - converged: the last change is below change_limit.
+// Pairs of changes that straddle a code change are left out of the fit,
+// and the last change is the latest one within a single code.
 //
-// Locked means every judged segment shrinks, the last change of the window
-// is below change_limit, and, with a tank phase and a steepest point, the
-// tank's rest point lies within rest_limit of the steepest point. The rest
-// point is the mean over the last rest_cycles of the last segment.
-//
-// Throws when the applied step misses step by more than step_margin.
+// settled (the three changes before K are small against the step) and the
+// tank's rest against its steepest point are reported but not part of the
+// decision. Throws when the applied step misses step by more than
+// step_margin, or without a beta.
 LockResult lock_decision(const std::vector<CycleRecord>& cycles, const LockSettings& settings);
 
 }  // namespace ilcm::measure

@@ -187,7 +187,7 @@ std::vector<std::string> loop_arguments(const std::string& wave)
     return {"loop",         "--wave",       wave,      "--pos",  "v(lanep)",   "--neg",
             "v(lanen)",     "--ref",        "v(ref)",  "--ref-level", "0.9",   "--fref",
             "250e6",        "--cycles",     "32",      "--window",    "16",    "--step-cycle",
-            "4",            "--step",       "10e-12"};
+            "4",            "--step",       "10e-12",  "--beta", "0.15"};
 }
 
 const std::vector<std::string> tank_flags{"--tank-pos", "v(outp)", "--tank-neg", "v(outn)",
@@ -238,7 +238,7 @@ TEST_CASE(cli_loop_on_locked_clock)
                     "--phase-csv", csv}));
     CHECK(result.status == 0);
     CHECK(result.err.empty());
-    CHECK(result.figures.size() == 17);
+    CHECK(result.figures.size() == 20);
     CHECK(result.lines.size() == 32);
 
     CHECK_NEAR(result.figures.at("locked"), 1.0, 0.0);
@@ -246,6 +246,9 @@ TEST_CASE(cli_loop_on_locked_clock)
     CHECK_NEAR(result.figures.at("step_applied_ps"), 10.0, 0.01);
     CHECK_NEAR(result.figures.at("step_response_ps"), -10.0, 0.05);
     CHECK(result.figures.at("last_change_ps") < 0.05);
+    CHECK(result.figures.at("recovery") > 0.98);
+    CHECK_NEAR(result.figures.at("decay_ratio"), 0.85, 0.01);
+    CHECK_NEAR(result.figures.at("rest_before_ps"), result.figures.at("rest_phase_ps"), 0.2);
     CHECK_NEAR(result.figures.at("rest_phase_ps"), 43.0 + phi / omega / 32.0 * 1e12, 0.3);
     CHECK_NEAR(result.figures.at("tank_rest_ps"), -21.0, 1.0);
     CHECK_NEAR(result.figures.at("rest_offset_ps"), -1.0, 1.0);
@@ -279,21 +282,31 @@ TEST_CASE(cli_loop_without_tank_or_code)
 {
     const Run result = run(loop_arguments(loop_file()));
     CHECK(result.status == 0);
-    CHECK(result.figures.size() == 13);
+    CHECK(result.figures.size() == 16);
     CHECK(result.figures.count("tank_rest_ps") == 0);
     CHECK(result.figures.count("am_tank_dbc") == 0);
     CHECK_NEAR(result.figures.at("locked"), 1.0, 0.0);
     CHECK(result.lines.size() == 32 && result.lines[0].find("code") == std::string::npos);
 }
 
-// The rest lies 35 ps from a steepest point at +14 ps.
+// The rest lies 35 ps from a steepest point at +14 ps, which is printed
+// and does not enter the decision.
 TEST_CASE(cli_loop_rest_far_from_steepest)
 {
     const Run result = run(with(with(loop_arguments(loop_file()), tank_flags),
                                 {"--steepest", "14e-12"}));
     CHECK(result.status == 0);
-    CHECK_NEAR(result.figures.at("locked"), 0.0, 0.0);
+    CHECK_NEAR(result.figures.at("locked"), 1.0, 0.0);
     CHECK_NEAR(result.figures.at("rest_offset_ps"), -35.0, 1.0);
+}
+
+// The record decays as 0.85 a cycle, so twice its beta misjudges it.
+TEST_CASE(cli_loop_judged_at_the_wrong_beta)
+{
+    const Run result = run(replaced(loop_arguments(loop_file()), "--beta", "0.3"));
+    CHECK(result.status == 0);
+    CHECK_NEAR(result.figures.at("locked"), 0.0, 0.0);
+    CHECK_NEAR(result.figures.at("decay_ratio"), 0.85, 0.01);
 }
 
 TEST_CASE(cli_loop_fails_on_missing_events)
@@ -444,6 +457,11 @@ TEST_CASE(cli_fails_on_bad_flags)
     check_fails(run(replaced(loop_arguments(loop_file()), "--step-cycle", "3")), 2,
                 "four settle cycles");
     check_fails(run(replaced(loop_arguments(loop_file()), "--step", "0")), 2, "--step");
+    check_fails(run(replaced(loop_arguments(loop_file()), "--beta", "1.2")), 2, "--beta");
+    check_fails(run(replaced(loop_arguments(loop_file()), "--beta", "0")), 2, "--beta");
+    std::vector<std::string> no_beta = loop_arguments(loop_file());
+    no_beta.erase(no_beta.end() - 2, no_beta.end());
+    check_fails(run(no_beta), 2, "missing --beta");
     check_fails(run(with(loop_arguments(loop_file()), {"--steepest", "0"})), 2,
                 "--steepest needs");
     check_fails(run(with(loop_arguments(loop_file()), {"--tank-pos", "v(outp)"})), 2,

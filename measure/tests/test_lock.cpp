@@ -22,12 +22,13 @@ const int cycles = 32;
 const double lane_delay = 40e-12;   // lane against the tank
 const double no_tank = std::numeric_limits<double>::quiet_NaN();
 
-LockSettings settings(bool steepest = true)
+LockSettings settings(double beta = 0.15, bool steepest = true)
 {
     LockSettings s;
     s.fref = fref;
     s.step_cycle = step_cycle;
     s.step = step;
+    s.beta = beta;
     s.has_steepest = steepest;
     s.steepest = 0.0;
     return s;
@@ -56,6 +57,13 @@ std::function<double(int)> settling(double beta, double rest)
     };
 }
 
+// Clean clock with no injection, ppm fast, behind the stepped reference.
+std::function<double(int)> clean_clock(double ppm)
+{
+    const double drift = -ppm * 1e-6 / fref;
+    return [=](int k) { return 5e-12 + drift * k - (k >= step_cycle ? step : 0.0); };
+}
+
 }  // namespace
 
 // --- Locked --------------------------------------------------------------
@@ -65,19 +73,81 @@ TEST_CASE(lock_at_beta_015_after_step)
     const LockResult result = lock_decision(record(settling(0.15, 43e-12)), settings());
     CHECK(result.locked);
     CHECK(result.settled);
-    CHECK(result.shrinking);
+    CHECK(result.recovered);
+    CHECK(result.decays);
     CHECK(result.converged);
-    CHECK(result.near_steepest);
     CHECK_NEAR(result.step_applied, step, 1e-18);
     CHECK_NEAR(result.step_response, -step, 1e-18);
+    CHECK_NEAR(result.decay_ratio, 0.85, 1e-9);
     CHECK_NEAR(result.last_change, 0.15 * step * std::pow(0.85, 26), 1e-18);
+    CHECK_NEAR(result.rest_before, 43e-12, 1e-18);
+    const double left
+        = (std::pow(0.85, 24) + std::pow(0.85, 25) + std::pow(0.85, 26) + std::pow(0.85, 27)) / 4.0;
+    CHECK_NEAR(result.recovery, 1.0 - left, 0.001);
     CHECK_NEAR(result.tank_rest, 3e-12, 0.2e-12);
     CHECK_NEAR(result.rest_offset, 3e-12, 0.2e-12);
 }
 
-// One code of dither moves the rest by 0.0335 / beta rad, and the phase
-// then settles to it within the last segment.
-TEST_CASE(lock_with_one_code_step_in_window)
+// The weakest and strongest corrections of the injection budget, and the
+// weakest a calibrated core reaches at ss.
+TEST_CASE(lock_at_beta_010_and_030)
+{
+    for (const double beta : {0.10, 0.30}) {
+        const LockResult result = lock_decision(record(settling(beta, 43e-12)), settings(beta));
+        CHECK(result.locked);
+        CHECK_NEAR(result.decay_ratio, 1.0 - beta, 1e-9);
+        CHECK_NEAR(result.last_change, beta * step * std::pow(1.0 - beta, 26), 1e-18);
+    }
+    const LockResult weak = lock_decision(record(settling(0.10, 43e-12)), settings(0.10));
+    const double left = (std::pow(0.9, 24) + std::pow(0.9, 25) + std::pow(0.9, 26) + std::pow(0.9, 27)) / 4.0;
+    CHECK_NEAR(weak.recovery, 1.0 - left, 0.001);
+    CHECK(weak.last_change > 0.05e-12);
+}
+
+// A lock judged at twice its beta reads unlocked. The margin is taken on
+// 1 - beta, so a lock at 0.30 still passes at 0.15 (0.70 against 0.68 to
+// 1.02) and fails only at a third of its beta.
+TEST_CASE(lock_needs_its_own_beta)
+{
+    const LockResult doubled = lock_decision(record(settling(0.15, 43e-12)), settings(0.30));
+    CHECK(!doubled.decays);
+    CHECK(!doubled.locked);
+    CHECK(lock_decision(record(settling(0.30, 43e-12)), settings(0.15)).locked);
+    const LockResult third = lock_decision(record(settling(0.30, 43e-12)), settings(0.10));
+    CHECK(!third.decays);
+    CHECK(!third.locked);
+}
+
+TEST_CASE(lock_without_tank)
+{
+    const LockResult result = lock_decision(record(settling(0.15, 43e-12), nullptr, step, false),
+                                            settings(0.15, false));
+    CHECK(result.locked);
+    CHECK(std::isnan(result.tank_rest));
+    CHECK(std::isnan(result.rest_offset));
+}
+
+// A code step late in the window moves the rest by 1 ps, which the lane
+// then follows. Pairs across the step are left out of the fit.
+TEST_CASE(lock_with_small_code_step_in_window)
+{
+    const double beta = 0.3;
+    const double shift = 1e-12;
+    const auto phase = [=](int k) {
+        const double base = settling(beta, 43e-12)(k);
+        return k < 20 ? base : base + shift * (1.0 - std::pow(1.0 - beta, k - 19));
+    };
+    const auto code = [](int k) { return k < 20 ? 31 : 32; };
+
+    const LockResult result = lock_decision(record(phase, code), settings(beta));
+    CHECK(result.locked);
+    CHECK_NEAR(result.decay_ratio, 0.7, 0.01);
+    CHECK_NEAR(result.last_change, shift * beta * std::pow(0.7, 11), 0.001e-12);
+}
+
+// One code of dither moves the rest by 0.0335 / beta rad, 4.4 ps at
+// beta = 0.3, so the lane no longer comes back to its rest before the step.
+TEST_CASE(lock_rejects_rest_moved_by_a_code)
 {
     const double beta = 0.3;
     const double shift = 0.0335 / beta / (2.0 * pi * 16.0 * fref);
@@ -87,56 +157,46 @@ TEST_CASE(lock_with_one_code_step_in_window)
     };
     const auto code = [](int k) { return k < 20 ? 31 : 32; };
 
-    const LockResult result = lock_decision(record(phase, code), settings());
-    CHECK(result.locked);
-    CHECK(result.shrinking);
-    CHECK(result.last_change < 0.05e-12);
-
-    // The same step late in the window leaves the phase still moving.
-    const auto late_phase = [=](int k) {
-        const double base = settling(beta, 43e-12)(k);
-        return k < 27 ? base : base + shift * (1.0 - std::pow(1.0 - beta, k - 26));
-    };
-    const auto late_code = [](int k) { return k < 27 ? 31 : 32; };
-    const LockResult late = lock_decision(record(late_phase, late_code), settings());
-    CHECK(!late.converged);
-    CHECK(!late.locked);
-}
-
-TEST_CASE(lock_without_tank_judges_convergence_alone)
-{
-    const LockResult result
-        = lock_decision(record(settling(0.15, 43e-12), nullptr, step, false), settings(false));
-    CHECK(result.locked);
-    CHECK(std::isnan(result.tank_rest));
-    CHECK(std::isnan(result.rest_offset));
-}
-
-// --- Not locked ----------------------------------------------------------
-
-// 16 ppm beyond the lock range the core slows near the transfer's extreme,
-// 31 ps from the steepest point, and moves about 1 ps in the window with
-// changes that still shrink.
-TEST_CASE(lock_rejects_core_lingering_near_extreme)
-{
-    const auto phase = [](int k) {
-        double e = lane_delay + 31e-12;
-        for (int i = 17; i <= k; ++i)
-            e += 0.035e-12 + 0.065e-12 * std::pow((31.0 - i) / 15.0, 2);
-        return e;
-    };
-    const LockResult result = lock_decision(record(phase), settings());
+    const LockResult result = lock_decision(record(phase, code), settings(beta));
+    CHECK(!result.recovered);
     CHECK(!result.locked);
-    CHECK(!result.near_steepest);
-    CHECK(result.shrinking);
-    CHECK(result.converged);
-    CHECK_NEAR(result.rest_offset, 31.9e-12, 0.2e-12);
+    CHECK_NEAR(result.recovery, 1.0 - shift / step, 0.02);
 }
 
-// The same core from the phase map theta' = theta + phi_d - A sin 2 theta
-// at beta = 0.15, 16 ppm beyond its lock range, with the step at cycle 4.
-// The start puts the slowest passage, at pi/4 from the steepest point, on
-// cycle 24.
+// --- Clean clocks ----------------------------------------------------------
+
+// A clock with no injection keeps the whole step, and a fast one that
+// happens to drift back across it still moves by more than the limit.
+TEST_CASE(lock_rejects_clean_clocks)
+{
+    for (const double beta : {0.10, 0.15, 0.30}) {
+        for (const double ppm : {0.0, 5.0, -5.0, 42.0, -42.0, 100.0, -100.0}) {
+            const LockResult result = lock_decision(record(clean_clock(ppm)), settings(beta));
+            CHECK(!result.locked);
+            if (std::abs(ppm) <= 5.0)
+                CHECK(!result.recovered);
+            else
+                CHECK(!result.converged);
+        }
+    }
+    const LockResult still = lock_decision(record(clean_clock(0.0)), settings());
+    CHECK(std::isnan(still.decay_ratio));
+    CHECK(!still.decays);
+    CHECK_NEAR(still.recovery, 0.0, 1e-9);
+
+    const LockResult fast = lock_decision(record(clean_clock(-100.0)), settings(0.10));
+    CHECK(fast.recovered);
+    CHECK(fast.decays);
+    CHECK_NEAR(fast.last_change, 0.4e-12, 1e-18);
+    CHECK_NEAR(fast.frequency_error_ppm, -100.0, 0.01);
+}
+
+// --- Cores that do not lock ----------------------------------------------
+
+// The phase map theta' = theta + phi_d - A sin 2 theta at beta = 0.15,
+// 16 ppm beyond its lock range, with the step at cycle 4. The start puts
+// the slowest passage, at pi/4 from the steepest point, on cycle 24. Its
+// changes there are nearly even and small, so only the recovery tells.
 TEST_CASE(lock_rejects_core_beyond_lock_range_map)
 {
     const double omega = 2.0 * pi * 16.0 * fref;
@@ -152,24 +212,28 @@ TEST_CASE(lock_rejects_core_beyond_lock_range_map)
 
     const LockResult result = lock_decision(record(phase), settings());
     CHECK(!result.locked);
-    CHECK(!result.near_steepest);
-    CHECK(!result.converged);
-    CHECK(!result.shrinking);
+    CHECK(!result.recovered);
+    CHECK(result.converged);
+    CHECK_NEAR(result.recovery, 0.200, 0.005);
     CHECK_NEAR((theta[31] - theta[16]) / omega, 0.96e-12, 0.02e-12);
-    CHECK_NEAR(result.rest_offset, 31.6e-12, 0.1e-12);
     CHECK_NEAR(result.step_response, -step, 0.5e-12);
 }
 
-TEST_CASE(lock_rejects_clean_clock_42_ppm_off)
+// Near the transfer's extreme the core recovers about 1 ps of the step in
+// the window, with changes that still shrink.
+TEST_CASE(lock_rejects_core_lingering_near_extreme)
 {
-    const double drift = 42e-6 / fref;
-    const auto phase = [=](int k) { return 5e-12 + drift * k - (k >= step_cycle ? step : 0.0); };
-    const LockResult result = lock_decision(record(phase, nullptr, step, false), settings(false));
+    const auto phase = [](int k) {
+        double e = lane_delay + 31e-12 - (k >= step_cycle ? step : 0.0);
+        for (int i = 17; i <= k; ++i)
+            e += 0.035e-12 + 0.065e-12 * std::pow((31.0 - i) / 15.0, 2);
+        return e;
+    };
+    const LockResult result = lock_decision(record(phase), settings());
     CHECK(!result.locked);
-    CHECK(!result.shrinking);
-    CHECK(!result.converged);
-    CHECK_NEAR(result.last_change, 0.168e-12, 1e-18);
-    CHECK_NEAR(result.frequency_error_ppm, -42.0, 0.01);
+    CHECK(!result.recovered);
+    CHECK(result.converged);
+    CHECK(result.recovery < 0.15);
 }
 
 TEST_CASE(lock_rejects_slow_slip)
@@ -177,18 +241,20 @@ TEST_CASE(lock_rejects_slow_slip)
     const auto phase = [](int k) { return 0.02e-12 * k * k - (k >= step_cycle ? step : 0.0); };
     const LockResult result = lock_decision(record(phase), settings());
     CHECK(!result.locked);
-    CHECK(!result.shrinking);
+    CHECK(!result.decays);
     CHECK(!result.converged);
+    CHECK(result.decay_ratio > 1.0);
 }
 
-// A drift below the limit that never shrinks is still a drift.
-TEST_CASE(lock_rejects_steady_drift_above_floor)
+// A drift below the limit that never shrinks keeps the step.
+TEST_CASE(lock_rejects_steady_drift_below_limit)
 {
     const auto phase = [](int k) { return 43e-12 + 0.04e-12 * k - (k >= step_cycle ? step : 0.0); };
     const LockResult result = lock_decision(record(phase), settings());
     CHECK(result.converged);
-    CHECK(!result.shrinking);
+    CHECK(!result.recovered);
     CHECK(!result.locked);
+    CHECK_NEAR(result.decay_ratio, 1.0, 1e-9);
 }
 
 // --- Settle and step -----------------------------------------------------
@@ -201,9 +267,9 @@ TEST_CASE(lock_settle_before_step)
     };
     const LockResult result = lock_decision(record(walking), settings());
     CHECK(!result.settled);
-    CHECK(result.locked);
     CHECK_NEAR(result.settle_last_change, 1e-12, 1e-18);
     CHECK_NEAR(result.settle_movement, 3e-12, 1e-18);
+    CHECK_NEAR(result.rest_before, 42e-12, 1e-18);
 
     // 0.4 ps last, 1.2 ps over three: the total fails alone
     const auto creeping = [](int k) {
@@ -237,6 +303,12 @@ TEST_CASE(lock_fails_on_bad_layout)
 
     CHECK_THROWS(lock_decision(record(settling(0.15, 43e-12), nullptr, step, false), settings()),
                  "needs the tank phase");
+
+    for (const double beta : {0.0, -0.2, 1.0}) {
+        LockSettings bad = settings();
+        bad.beta = beta;
+        CHECK_THROWS(lock_decision(record(settling(0.15, 43e-12)), bad), "beta");
+    }
 }
 
 // --- Phase near the wrap -------------------------------------------------
@@ -249,8 +321,10 @@ TEST_CASE(lock_rest_across_the_wrap)
         const double e = half + 3e-12 + settling(0.15, 0.0)(k);
         return e - 2.0 * half * std::ceil(e / (2.0 * half) - 0.5);
     };
-    const LockResult result = lock_decision(record(phase, nullptr, step, false), settings(false));
+    const LockResult result
+        = lock_decision(record(phase, nullptr, step, false), settings(0.15, false));
     CHECK(result.locked);
+    CHECK_NEAR(result.rest_before, -half + 3e-12, 1e-15);
     CHECK_NEAR(result.rest_phase, -half + 3e-12, 0.2e-12);
     CHECK_NEAR(result.step_response, -step, 1e-18);
 }

@@ -38,3 +38,37 @@ above), and 35.1 s against 52.1 s for 3 ns with and without the DAC. The
 32 measured cycles after the step are about 102,000 time points, so the
 loop bench cannot reach 20 CPU minutes a corner with this deck. Its CPU time
 at each corner is printed by `benches/cpu_time.sh` after every CI run.
+
+## 4. Profile by block
+
+`benches/profile.sh` (`make profile`, outside CI) reruns the first 2 ns of
+a loop run's own deck, whole and with one block group left out, and prints
+the CPU a time point. On the tt deck of a loop run from this revision
+(schematic), with three other ngspice runs sharing the machine, it gave the
+figures in the following table.
+
+| Left out | ms a time point | Newton iterations a point | Equations |
+|---|---|---|---|
+| nothing | 14.8 | 2.92 | 5,340 |
+| DAC | 9.6 | 2.90 | 3,651 |
+| divider and the three samplers | 6.2 | 2.92 | 2,742 |
+| pulse generator | 11.3 | 2.94 | 4,799 |
+| buffer | 12.0 | 2.88 | 5,190 |
+
+Device evaluation takes about 70% of the transient's CPU (10.5 s of 14.8 s
+in a first run of the whole deck at 9.1 ms a point), the factorisation 11%
+and the solve 3%, so the cost follows the transistor count, not the
+matrix. The divider with its samplers holds 465 of the deck's 927
+transistors (342 in ilcm_div, of which the CKS replica and its load copies
+hold 139), the DAC 296, the pulse generator 100. Leaving out the
+divider group saves 58% a point, the DAC 35%, the pulse generator 24% and
+the buffer 19%; the shares add to more than the whole because each block
+also enlarges the others' matrix work. The same 2 ns deck took 9.1 to
+16 ms a point between runs with three and seven ngspice processes on the
+machine, so the CPU table of a CI run depends on how many benches share
+it.
+
+The DAC's transistors do not switch during a loop run, since the code
+holds for 64 reference cycles, and device bypass would skip them, but the
+global bypass moved the tank by 6.9 ps (section 2). The divider is the
+largest share and the next lever, without taking a device out of the IP.
