@@ -8,7 +8,7 @@ CONFIGS    := $(filter-out %.limits.toml,$(CONFIGS))
 RTL        := rtl/ilcm_track.sv
 RTL_TB     := rtl/tb/ilcm_track_tb.sv
 
-.PHONY: all build loop test test-rtl lint-rtl signoff pending plots crossings profile clean
+.PHONY: all build loop test test-rtl lint-rtl signoff pending plots crossings profile rest clean
 
 all: build loop
 
@@ -56,6 +56,12 @@ pending:
 # ------------------------------------------------------------------------
 crossings: build
 	bash benches/crossings.sh
+
+# ------------------------------------------------------------------------
+# Loop runs with no step at ss and ff, outside CI
+# ------------------------------------------------------------------------
+rest: build
+	LOOP_REST=1 signoff sim signoff/ilcm.toml loop --corner ss,ff -j 2 --out build/rest
 
 # ------------------------------------------------------------------------
 # Loop deck cost by block, from the last make loop, outside CI

@@ -3,7 +3,9 @@
 # loop.sh    closed loop on transistors at one corner
 # ------------------------------------------------------------------------
 # LOOP_BEHAV lists blocks to replace by their bring-up models in
-# benches/behav (bring-up only, never a sign-off figure).
+# benches/behav (bring-up only, never a sign-off figure). LOOP_REST=1 runs
+# the same cycles with no step and prints how far the phase and the slow
+# nodes still move, in place of the lock decision (make rest, outside CI).
 
 set -euo pipefail
 
@@ -28,6 +30,13 @@ settle_cycles=9           # aligned start, lock-state choice, settle
 run_cycles=32             # after the phase step
 window_cycles=16          # judged over the last 16
 step_ps=10                # towards the sampler's decision point
+rest=${LOOP_REST:-0}
+[ "$rest" = 1 ] && step_ps=0
+# slow nodes, printed by the runs with no step
+rest_nodes="v(xtop.vpw) v(xtop.ct) v(xtop.vfb) v(xtop.vbn) v(xtop.vbp) v(xtop.xosc.tail)
+v(xtop.xosc.gp) v(xtop.xdiv.clkbias) v(xtop.xdiv.repa) v(xtop.xdac.rep)"
+extra=""
+[ "$rest" = 1 ] && extra=$(echo $rest_nodes)
 start_ps=3000             # free-running start-up before the first edge
 ref_edge_ps=43            # stim edge to REF pad at VDD/2: half the 75 ps ramp, 50 ohm into the pad
 
@@ -311,11 +320,11 @@ optran 1 1 1 5n 200n 0
 set wr_singlescale
 set wr_vecnames
 save v(lanep) v(lanen) v(ref) i(vdd) v(xtop.outp) v(xtop.outn) v(xtop.inj)
-+ v(xtop.cks) v(xtop.d16i) v(bbi) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
++ v(xtop.cks) v(xtop.d16i) v(bbi) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) $extra
 tran $step_time $stop_time 0 $step_time
 rusage time
 wrdata $run_dir/loop.txt v(lanep) v(lanen) v(ref) i(vdd) v(xtop.outp) v(xtop.outn)
-+ v(xtop.inj) v(xtop.cks) v(xtop.d16i) v(bbi) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0)
++ v(xtop.inj) v(xtop.cks) v(xtop.d16i) v(bbi) v(c5) v(c4) v(c3) v(c2) v(c1) v(c0) $extra
 .endc
 .end
 EOF
@@ -363,6 +372,24 @@ for probe in "v(xtop.d16i) $((run_cycles - 2))" "v(xtop.cks) $((run_cycles - 2))
         --from "$t0" --to "$t_end" --min "$count" > /dev/null \
         || fail "$column has fewer than $count edges after the step"
 done
+
+# ------------------------------------------------------------------------
+# Run with no step
+# ------------------------------------------------------------------------
+if [ "$rest" = 1 ]; then
+    "$measure" rest --wave "$run_dir/loop.txt" --pos "v(lanep)" --neg "v(lanen)" \
+        --ref "v(ref)" --ref-level "$(awk -v v="$vdd" 'BEGIN { print v / 2 }')" \
+        --fref "$fref" --cycles "$cycles" --window "$window_cycles" \
+        --tank-pos "v(xtop.outp)" --tank-neg "v(xtop.outn)" --inj "v(xtop.inj)" --inj-level "$inj_level" \
+        --nodes "$(echo $rest_nodes | tr ' ' ',')" \
+        --supply "i(vdd)" --vdd "$vdd" --phase-csv "$run_dir/phase.csv" > "$run_dir/figures.txt" \
+        || fail "measurement failed on $run_dir/loop.txt"
+    grep -v ' = ' "$run_dir/figures.txt" >&2 || true
+    awk '$2 == "="' "$run_dir/figures.txt"
+    echo "band = $band"
+    echo "code_start = $code"
+    exit 0
+fi
 
 step_applied_ps=$(awk '$1 == "step_ps" { print $2 }' "$run_dir/loop_events.txt")
 [ -n "$step_applied_ps" ] || fail "the bench logic wrote no step"

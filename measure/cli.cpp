@@ -44,6 +44,11 @@ const char* const usage =
     "                     [--steepest S]]\n"
     "                    [--code C5,C4,C3,C2,C1,C0 --code-level V]\n"
     "                    [--supply COL --vdd V] [--phase-csv F]\n"
+    "  ilcm_measure rest --wave F --pos LANEP --neg LANEN --ref COL --ref-level V\n"
+    "                    --fref HZ --cycles N --window N [--nodes COL,...]\n"
+    "                    [--tank-pos COL --tank-neg COL --inj COL --inj-level V]\n"
+    "                    [--code C5,C4,C3,C2,C1,C0 --code-level V]\n"
+    "                    [--supply COL --vdd V] [--phase-csv F]\n"
     "  ilcm_measure edges --wave F --col COL --level V --from T --to T --min N\n"
     "  ilcm_measure inject --wave F --pos OUTP --neg OUTN --inj INJ --inj-level V\n"
     "                      [--from T] [--fout-nominal HZ] [--before T] [--skip T]\n"
@@ -227,6 +232,28 @@ void run_duty(const std::vector<std::string>& arguments, std::ostream& out)
     }
 }
 
+// v(x) becomes x, and any other character than a letter or a digit an
+// underscore, so the figure name suits the result table.
+std::string figure_name(const std::string& prefix, const std::string& column)
+{
+    std::string name = column;
+    if (name.size() > 3 && (name[0] == 'v' || name[0] == 'V') && name[1] == '('
+        && name.back() == ')')
+        name = name.substr(2, name.size() - 3);
+
+    std::string result = prefix;
+    for (char c : name) {
+        const bool plain = std::isalnum(static_cast<unsigned char>(c)) != 0;
+        if (plain)
+            result += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
+        else if (result.back() != '_')
+            result += '_';
+    }
+    while (result.back() == '_')
+        result.pop_back();
+    return result;
+}
+
 // --- Loop ---------------------------------------------------------------
 
 struct LoopInput {
@@ -245,6 +272,7 @@ struct LoopInput {
     std::string supply;
     double      vdd;
     std::string csv;
+    std::vector<std::string> nodes;
 };
 
 std::vector<std::string> split_list(const std::string& text)
@@ -257,7 +285,24 @@ std::vector<std::string> split_list(const std::string& text)
     return items;
 }
 
-LoopInput loop_input(const Flags& flags, LockSettings& settings)
+void loop_step_input(const Flags& flags, LockSettings& settings, int cycles)
+{
+    settings.step_cycle = flags.count("step-cycle");
+    settings.step = flags.number("step");
+    settings.beta = flags.number("beta");
+    if (!(settings.beta > 0.0 && settings.beta < 1.0))
+        throw UsageError("--beta must lie between 0 and 1");
+    if (flags.has("change-limit"))
+        settings.change_limit = flags.positive("change-limit");
+    if (settings.step_cycle < 4 || settings.step_cycle + settings.window >= cycles)
+        throw UsageError("--step-cycle must leave four settle cycles before it and --window "
+                         "cycles after it within --cycles");
+    if (settings.step == 0.0)
+        throw UsageError("--step must not be zero");
+}
+
+// A rest run has no step, so it takes no step, beta or steepest point.
+LoopInput loop_input(const Flags& flags, LockSettings& settings, bool rest)
 {
     LoopInput input;
     input.path = flags.text("wave");
@@ -268,20 +313,17 @@ LoopInput loop_input(const Flags& flags, LockSettings& settings)
     settings.fref = flags.positive("fref");
     input.cycles = flags.count("cycles");
     settings.window = flags.count("window");
-    settings.step_cycle = flags.count("step-cycle");
-    settings.step = flags.number("step");
-    settings.beta = flags.number("beta");
-    if (!(settings.beta > 0.0 && settings.beta < 1.0))
-        throw UsageError("--beta must lie between 0 and 1");
-    if (flags.has("change-limit"))
-        settings.change_limit = flags.positive("change-limit");
     if (settings.window < 2)
         throw UsageError("--window must be at least 2");
-    if (settings.step_cycle < 4 || settings.step_cycle + settings.window >= input.cycles)
-        throw UsageError("--step-cycle must leave four settle cycles before it and --window "
-                         "cycles after it within --cycles");
-    if (settings.step == 0.0)
-        throw UsageError("--step must not be zero");
+    if (rest) {
+        if (settings.window >= input.cycles)
+            throw UsageError("--window must be shorter than --cycles");
+        if (flags.has("nodes"))
+            input.nodes = split_list(flags.text("nodes"));
+    } else {
+        loop_step_input(flags, settings, input.cycles);
+    }
+
 
     const bool tank = flags.has("tank-pos") || flags.has("tank-neg") || flags.has("inj")
                       || flags.has("inj-level");
@@ -291,7 +333,7 @@ LoopInput loop_input(const Flags& flags, LockSettings& settings)
         input.injection = flags.text("inj");
         input.injection_level = flags.number("inj-level");
     }
-    if (flags.has("steepest")) {
+    if (!rest && flags.has("steepest")) {
         if (!tank)
             throw UsageError("--steepest needs --tank-pos, --tank-neg, --inj and --inj-level");
         settings.has_steepest = true;
@@ -380,14 +422,22 @@ void write_cycles(const std::string& path, const std::vector<CycleLine>& lines, 
         throw MeasureError(path + ": cannot write the cycle table");
 }
 
+// loop judges lock after the step, rest prints how far a run with no step
+// still moves over its last window, with the mean of each node there.
 void run_loop(const std::vector<std::string>& arguments, std::ostream& out)
 {
-    const Flags flags(arguments, {"wave", "pos", "neg", "ref", "ref-level", "fref", "cycles",
-                                  "window", "step-cycle", "step", "beta", "change-limit", "tank-pos",
-                                  "tank-neg", "inj", "inj-level", "steepest", "code",
-                                  "code-level", "supply", "vdd", "phase-csv"});
+    const bool rest = arguments[0] == "rest";
+    std::set<std::string> allowed{"wave", "pos",     "neg",  "ref",        "ref-level",
+                                  "fref", "cycles",  "window", "tank-pos", "tank-neg",
+                                  "inj",  "inj-level", "code", "code-level", "supply",
+                                  "vdd",  "phase-csv"};
+    if (rest)
+        allowed.insert("nodes");
+    else
+        allowed.insert({"step-cycle", "step", "beta", "change-limit", "steepest"});
+    const Flags flags(arguments, allowed);
     LockSettings settings;
-    const LoopInput input = loop_input(flags, settings);
+    const LoopInput input = loop_input(flags, settings, rest);
     const bool tank = !input.tank_positive.empty();
     const bool code = !input.code.empty();
     const double period = 1.0 / (settings.multiple * settings.fref);
@@ -444,7 +494,12 @@ void run_loop(const std::vector<std::string>& arguments, std::ostream& out)
 
         // --- Decision ----------------------------------------------------
 
-        const LockResult lock = lock_decision(records, settings);
+        LockResult lock{};
+        RestResult still{};
+        if (rest)
+            still = rest_drift(records, settings);
+        else
+            lock = lock_decision(records, settings);
 
         // --- Spectrum, jitter, amplitude ---------------------------------
 
@@ -460,20 +515,36 @@ void run_loop(const std::vector<std::string>& arguments, std::ostream& out)
         const double am_lane
             = am_sideband_dbc(cycle_peaks(time, lane, window_start, window_end), settings.fref);
 
-        figure(report, "locked", lock.locked ? 1.0 : 0.0, 0);
-        figure(report, "settled", lock.settled ? 1.0 : 0.0, 0);
-        figure(report, "step_applied_ps", lock.step_applied * 1e12, 3);
-        figure(report, "step_response_ps", lock.step_response * 1e12, 3);
-        figure(report, "recovery", lock.recovery, 4);
-        if (std::isfinite(lock.decay_ratio))
-            figure(report, "decay_ratio", lock.decay_ratio, 4);
-        figure(report, "last_change_ps", lock.last_change * 1e12, 4);
-        figure(report, "rest_before_ps", lock.rest_before * 1e12, 3);
-        figure(report, "rest_phase_ps", lock.rest_phase * 1e12, 3);
-        if (tank)
-            figure(report, "tank_rest_ps", lock.tank_rest * 1e12, 3);
-        if (settings.has_steepest)
-            figure(report, "rest_offset_ps", lock.rest_offset * 1e12, 3);
+        if (rest) {
+            figure(report, "rest_max_change_ps", still.max_change * 1e12, 4);
+            figure(report, "rest_mean_change_ps", still.mean_change * 1e12, 4);
+            const int last = input.cycles - 1;
+            const int earlier = last - settings.window;
+            for (const std::string& node : input.nodes) {
+                const std::vector<double>& value = wave.column(node);
+                const double now = time_average(time, value, reference[last], reference[last + 1]);
+                const double before
+                    = time_average(time, value, reference[earlier], reference[earlier + 1]);
+                figure(report, (figure_name("", node) + "_v").c_str(), now, 5);
+                figure(report, (figure_name("", node) + "_change_mv").c_str(),
+                       (now - before) * 1e3, 4);
+            }
+        } else {
+            figure(report, "locked", lock.locked ? 1.0 : 0.0, 0);
+            figure(report, "settled", lock.settled ? 1.0 : 0.0, 0);
+            figure(report, "step_applied_ps", lock.step_applied * 1e12, 3);
+            figure(report, "step_response_ps", lock.step_response * 1e12, 3);
+            figure(report, "recovery", lock.recovery, 4);
+            if (std::isfinite(lock.decay_ratio))
+                figure(report, "decay_ratio", lock.decay_ratio, 4);
+            figure(report, "last_change_ps", lock.last_change * 1e12, 4);
+            figure(report, "rest_before_ps", lock.rest_before * 1e12, 3);
+            figure(report, "rest_phase_ps", lock.rest_phase * 1e12, 3);
+            if (tank)
+                figure(report, "tank_rest_ps", lock.tank_rest * 1e12, 3);
+            if (settings.has_steepest)
+                figure(report, "rest_offset_ps", lock.rest_offset * 1e12, 3);
+        }
         figure(report, "spur_dbc", spur.worst_dbc, 3);
         figure(report, "spur_low_dbc", spur.low_dbc, 3);
         figure(report, "spur_high_dbc", spur.high_dbc, 3);
@@ -490,7 +561,8 @@ void run_loop(const std::vector<std::string>& arguments, std::ostream& out)
                 = delivered_power(time, wave.column(input.supply), input.vdd, window_start, window_end);
             figure(report, "power_mw", power * 1e3, 4);
         }
-        figure(report, "freq_error_ppm", lock.frequency_error_ppm, 3);
+        figure(report, "freq_error_ppm",
+               rest ? still.frequency_error_ppm : lock.frequency_error_ppm, 3);
     } catch (const MeasureError& error) {
         throw MeasureError(input.path + ": " + error.what());
     }
@@ -502,28 +574,6 @@ void run_loop(const std::vector<std::string>& arguments, std::ostream& out)
 }
 
 // --- Edges --------------------------------------------------------------
-
-// v(x) becomes x, and any other character than a letter or a digit an
-// underscore, so the figure name suits the result table.
-std::string figure_name(const std::string& column)
-{
-    std::string name = column;
-    if (name.size() > 3 && (name[0] == 'v' || name[0] == 'V') && name[1] == '('
-        && name.back() == ')')
-        name = name.substr(2, name.size() - 3);
-
-    std::string result = "edges_";
-    for (char c : name) {
-        const bool plain = std::isalnum(static_cast<unsigned char>(c)) != 0;
-        if (plain)
-            result += static_cast<char>(std::tolower(static_cast<unsigned char>(c)));
-        else if (result.back() != '_')
-            result += '_';
-    }
-    while (result.back() == '_')
-        result.pop_back();
-    return result;
-}
 
 void run_edges(const std::vector<std::string>& arguments, std::ostream& out)
 {
@@ -544,7 +594,7 @@ void run_edges(const std::vector<std::string>& arguments, std::ostream& out)
             throw MeasureError("edges: " + column + " has " + std::to_string(count)
                                + " rising crossings of " + number_text(level)
                                + " V in the window, expected at least " + std::to_string(minimum));
-        figure(out, figure_name(column).c_str(), static_cast<double>(count), 0);
+        figure(out, figure_name("edges_", column).c_str(), static_cast<double>(count), 0);
     } catch (const MeasureError& error) {
         throw MeasureError(path + ": " + error.what());
     }
@@ -628,7 +678,7 @@ int run_cli(const std::vector<std::string>& arguments, std::ostream& out, std::o
             run_freq(arguments, out);
         else if (command == "duty")
             run_duty(arguments, out);
-        else if (command == "loop")
+        else if (command == "loop" || command == "rest")
             run_loop(arguments, out);
         else if (command == "edges")
             run_edges(arguments, out);

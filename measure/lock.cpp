@@ -147,4 +147,25 @@ LockResult lock_decision(const std::vector<CycleRecord>& cycles, const LockSetti
     return result;
 }
 
+RestResult rest_drift(const std::vector<CycleRecord>& cycles, const LockSettings& settings)
+{
+    const int count = static_cast<int>(cycles.size());
+    if (!(settings.fref > 0.0) || settings.multiple < 1 || settings.window < 2
+        || settings.window >= count)
+        throw MeasureError("rest: the window must be shorter than the run");
+    const double period = 1.0 / (settings.fref * settings.multiple);
+
+    RestResult result{0.0, 0.0, 0.0};
+    double drift = 0.0;
+    for (int k = count - settings.window; k < count; ++k) {
+        const double moved = change(cycles, k, period);
+        drift += moved;
+        result.max_change = std::max(result.max_change, std::abs(moved));
+    }
+    result.mean_change = drift / settings.window;
+    const double span = cycles[count - 1].reference - cycles[count - 1 - settings.window].reference;
+    result.frequency_error_ppm = -drift / span * 1e6;
+    return result;
+}
+
 }  // namespace ilcm::measure

@@ -72,4 +72,13 @@ struct LockResult {
 // step_margin, or without a beta.
 LockResult lock_decision(const std::vector<CycleRecord>& cycles, const LockSettings& settings);
 
+struct RestResult {
+    double max_change;              // largest |e_k - e_(k-1)| over the window
+    double mean_change;             // signed, a cycle, over the window
+    double frequency_error_ppm;
+};
+
+// How far a run with no step still moves over its last window of cycles.
+RestResult rest_drift(const std::vector<CycleRecord>& cycles, const LockSettings& settings);
+
 }  // namespace ilcm::measure

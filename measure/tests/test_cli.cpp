@@ -323,6 +323,44 @@ TEST_CASE(cli_loop_fails_on_missing_events)
                 "reference step at cycle 5");
 }
 
+// --- Rest ----------------------------------------------------------------
+
+std::vector<std::string> rest_arguments(const std::string& wave)
+{
+    return {"rest",     "--wave",   wave,     "--pos",       "v(lanep)", "--neg",
+            "v(lanen)", "--ref",    "v(ref)", "--ref-level", "0.9",      "--fref",
+            "250e6",    "--cycles", "32",     "--window",    "16"};
+}
+
+// The locked record still closes 0.85^11 of its 10 ps step over its last
+// 16 cycles, 0.251 ps in the first change, REF averages half of 1.8 V over
+// a cycle, and the supply -8 mA.
+TEST_CASE(cli_rest_on_locked_clock)
+{
+    const Run result
+        = run(with(rest_arguments(loop_file()), {"--nodes", "v(ref),i(vdda)"}));
+    CHECK(result.status == 0);
+    CHECK(result.err.empty());
+    CHECK(result.figures.count("locked") == 0);
+    CHECK_NEAR(result.figures.at("rest_max_change_ps"), 1.5 * std::pow(0.85, 11), 0.01);
+    CHECK_NEAR(result.figures.at("rest_mean_change_ps"),
+               10.0 * (std::pow(0.85, 11) - std::pow(0.85, 27)) / 16.0, 0.01);
+    CHECK_NEAR(result.figures.at("ref_v"), 0.9, 0.01);
+    CHECK_NEAR(result.figures.at("ref_change_mv"), 0.0, 0.5);
+    CHECK_NEAR(result.figures.at("i_vdda_v"), -8e-3, 1e-5);
+    CHECK(result.lines.size() == 32);
+}
+
+TEST_CASE(cli_rest_fails_on_bad_input)
+{
+    check_fails(run(with(rest_arguments(loop_file()), {"--step", "10e-12"})), 2,
+                "unknown argument '--step' for rest");
+    check_fails(run(with(rest_arguments(loop_file()), {"--nodes", "v(nope)"})), 1,
+                "no column 'v(nope)'");
+    check_fails(run(replaced(rest_arguments(loop_file()), "--window", "32")), 2,
+                "shorter than --cycles");
+}
+
 // --- Edges ---------------------------------------------------------------
 
 TEST_CASE(cli_edges_counts_rising_crossings)

@@ -328,3 +328,33 @@ TEST_CASE(lock_rest_across_the_wrap)
     CHECK_NEAR(result.rest_phase, -half + 3e-12, 0.2e-12);
     CHECK_NEAR(result.step_response, -step, 1e-18);
 }
+
+// --- Rest without a step ---------------------------------------------------
+
+TEST_CASE(rest_drift_of_clean_clock_and_lock)
+{
+    LockSettings s = settings();
+    const auto clock = [](int k) { return 5e-12 + 0.02e-12 * k; };
+    const RestResult drifting = rest_drift(record(clock, nullptr, 0.0), s);
+    CHECK_NEAR(drifting.max_change, 0.02e-12, 1e-18);
+    CHECK_NEAR(drifting.mean_change, 0.02e-12, 1e-18);
+    CHECK_NEAR(drifting.frequency_error_ppm, -5.0, 0.001);
+
+    const RestResult settled = rest_drift(record(settling(0.15, 43e-12), nullptr, 0.0), s);
+    CHECK_NEAR(settled.max_change, 0.15 * step * std::pow(0.85, 11), 1e-18);
+    CHECK(settled.mean_change > 0.0);
+}
+
+// The largest change is found wherever it sits in the window.
+TEST_CASE(rest_drift_picks_the_largest_change)
+{
+    const auto early = [](int k) { return k == 20 ? 1e-12 : 0.0; };
+    const auto late = [](int k) { return k == 29 ? -1e-12 : 0.0; };
+    CHECK_NEAR(rest_drift(record(early, nullptr, 0.0), settings()).max_change, 1e-12, 1e-18);
+    CHECK_NEAR(rest_drift(record(late, nullptr, 0.0), settings()).max_change, 1e-12, 1e-18);
+    CHECK_NEAR(rest_drift(record(early, nullptr, 0.0), settings()).mean_change, 0.0, 1e-18);
+
+    LockSettings wide = settings();
+    wide.window = cycles;
+    CHECK_THROWS(rest_drift(record(early, nullptr, 0.0), wide), "shorter than the run");
+}
