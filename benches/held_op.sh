@@ -1,7 +1,8 @@
 # ------------------------------------------------------------------------
 # held_op.sh    held operating point of the top-level decks
 # ------------------------------------------------------------------------
-# Sourced by loop.sh and inject.sh, which define root, run_dir and fail.
+# Sourced by loop.sh, inject.sh and profile.sh, which define root, run_dir
+# and fail.
 
 # At ff the whole deck has no direct operating point, and the transient
 # fallback ends long before the DAC and the knob nodes settle (0.3 Mohm
@@ -34,6 +35,24 @@ part_values() {
             if (kind[i] == "voltage" && n !~ /#/ && n ~ own && (skip == "" || n !~ skip))
                 print n, v
         }' "$1"
+}
+
+# cut_top TOP keep|drop "INSTANCES" "HOLDS": TOP with only, or without, the
+# listed X instances, and the HOLDS (separated by ;) before its .ends
+cut_top() {
+    awk -v mode="$2" -v list=" $3 " -v holds="$4" '
+        /^X/ {
+            listed = index(list, " " tolower($1) " ") > 0
+            skip = mode == "keep" ? !listed : listed
+        }
+        /^\+/ && skip { next }
+        !/^\+/ && !/^X/ { skip = 0 }
+        tolower($1) == ".ends" {
+            n = split(holds, line, ";")
+            for (i = 1; i <= n; i++) if (line[i] != "") print line[i]
+        }
+        !skip { print }
+    ' "$1"
 }
 
 # hold_op DECK TOP: the .ic file that DECK includes, from parts of TOP
@@ -75,16 +94,7 @@ hold_op() {
                 ;;
         esac
 
-        awk -v keep=" $blocks " -v holds="$holds" '
-            /^X/ { skip = !index(keep, " " tolower($1) " ") }
-            /^\+/ && skip { next }
-            !/^\+/ && !/^X/ { skip = 0 }
-            tolower($1) == ".ends" {
-                n = split(holds, line, ";")
-                for (i = 1; i <= n; i++) if (line[i] != "") print line[i]
-            }
-            !skip { print }
-        ' "$top" > "$dir/top_$part.spice"
+        cut_top "$top" keep "$blocks" "$holds" > "$dir/top_$part.spice"
 
         # Floating nodes of the left-out blocks get 1 Tohm to ground.
         awk -v top="$top" -v part="$dir/top_$part.spice" -v ic="${deck%.sp}.ic" '

@@ -14,6 +14,7 @@ out=${2:-build/profile}
 root=$(pwd)
 
 fail() { echo "profile: $*" >&2; exit 1; }
+source "$root/benches/held_op.sh"
 
 [ -f "$loop_dir/loop.sp" ] || fail "no $loop_dir/loop.sp (run make loop first)"
 [ -x "$loop_dir/loop_stim" ] || fail "no $loop_dir/loop_stim"
@@ -33,16 +34,7 @@ level() {
 # variant NAME "INSTANCES" "HOLDS": ilcm_top without INSTANCES, with HOLDS
 variant() {
     local name=$1 drop=$2 holds=$3
-    awk -v drop=" $drop " -v holds="$holds" '
-        /^X/ { skip = index(drop, " " tolower($1) " ") > 0 }
-        /^\+/ && skip { next }
-        !/^\+/ && !/^X/ { skip = 0 }
-        tolower($1) == ".ends" {
-            n = split(holds, line, ";")
-            for (i = 1; i <= n; i++) if (line[i] != "") print line[i]
-        }
-        !skip { print }
-    ' "$root/circuits/ilcm_top.spice" > "$out/top_$name.spice"
+    cut_top "$root/circuits/ilcm_top.spice" drop "$drop" "$holds" > "$out/top_$name.spice"
     awk -v part="$out/top_$name.spice" '
         $1 == ".include" && $2 ~ /circuits\/ilcm_top\.spice$/ { print ".include " part; print ".option rshunt=1e12"; next }
         $1 == "tran" { print "tran " $2 " 2e-9 0 " $5; next }

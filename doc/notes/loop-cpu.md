@@ -55,6 +55,11 @@ figures in the following table.
 | pulse generator | 11.3 | 2.94 | 4,799 |
 | buffer | 12.0 | 2.88 | 5,190 |
 
+A second run under the same load gave 14.0, 10.6, 6.9, 11.8 and 15.0 ms
+in the order of the table, so a single figure varies by about 15% with the
+machine's load, and only the divider's and the DAC's shares stand clear of
+that.
+
 Device evaluation takes about 70% of the transient's CPU (10.5 s of 14.8 s
 in a first run of the whole deck at 9.1 ms a point), the factorisation 11%
 and the solve 3%, so the cost follows the transistor count, not the
