@@ -645,9 +645,11 @@ the test named is the one that will cover it.
      - Serious
      - Find the node from the slow nodes' drift over a run with no step,
        and start from its settled value.
-     - Open. Runs with no step at tt, ss and ff, as a make target outside
-       CI, each changing its phase by less than 0.01 ps a cycle over its
-       last 16 cycles.
+     - Open. ``make rest`` runs the loop with no step at ss and ff and
+       prints the slow nodes (``doc/notes/loop-rest.md``). The phase still
+       changes by up to 0.163 ps (ss) and 0.020 ps (ff) a cycle over the
+       last 16 cycles, against 0.01 ps. The core's gate bias moves most at
+       ss and the knob voltage at ff. The settled start is not built.
 
 8. Review of the calibration plan
 =================================
