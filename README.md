@@ -155,7 +155,9 @@ make test     # unit tests, the logic testbench, then signoff run on each config
 
 `make plots` redraws the committed plots in `doc/plots/` from the last runs
 (it needs gnuplot). `make profile` reruns 2 ns of the last `make loop` deck
-with one block left out at a time and prints the CPU a time point of each. `make crossings` runs the block benches at the corner
+with one block left out at a time and prints the CPU a time point of each.
+`make rest` runs the loop at ss and ff with no step and prints how far the
+phase and the slow nodes still move over the last 16 cycles. `make crossings` runs the block benches at the corner
 crossings (slow and cold, fast and hot at 1.71 V, passives against the
 transistors) outside CI and writes `doc/crossings.md`. `.ci/run` installs the packages it uses and calls
 `make test`.
