@@ -373,8 +373,11 @@ The findings and their fixes are listed in the following table.
        CI run of the revision with the accumulator filter and the held
        operating point spent 13,555 s of CPU in the loop bench over three
        corners (41 reference cycles each, with the part decks of the held
-       operating point), and ``make test`` took 86 minutes on 8 cores, so
-       this finding is still open. It is carried on as G7 (section 7).
+       operating point), and ``make test`` took 86 minutes on 8 cores. The
+       CI run of the revision with the new lock decision spent 6,000 s
+       there (about 33 CPU minutes a corner) and took 38 minutes, which is
+       still above 20 CPU minutes a corner. It is carried on as G7
+       (section 7).
    * - F16
      - The tt loop was still pulling in when its step was applied, and
        still crept at the end while the code stepped one way.
@@ -622,8 +625,11 @@ the test named is the one that will cover it.
      - Open. The CPU table that ``.ci/run`` prints
        (``benches/cpu_time.sh``). ``benches/profile.sh`` gives the deck's
        cost a time point by block: the divider with its samplers is the
-       largest share, then the DAC (``doc/notes/loop-cpu.md``). The loop
-       bench still runs 41 cycles.
+       largest share, then the DAC (``doc/notes/loop-cpu.md``). The CI run
+       of the revision with the new lock decision took 38 minutes on
+       8 cores and 147 CPU minutes, 100 of them in the loop bench, on a
+       machine with one or two other simulations. The loop bench still runs 41
+       cycles.
    * - G8
      - ngspice lowercases the deck, so the co-simulation library's path is
        lost in a checkout whose path holds a capital. The log says "Unable

@@ -49,9 +49,9 @@ table.
 ## 3. Results
 
 Every figure below comes from the schematic (no layout is drawn yet) and
-from one `.ci/run` on a clean clone of the revision with the vote
-accumulator filter, the regraded DAC and the held operating point, which
-runs `signoff run signoff/ilcm.toml`. The worst value over tt, ss and ff is
+from one `.ci/run` on a clean clone of the revision with the lock decision
+on the step's recovery and decay, which runs `signoff run
+signoff/ilcm.toml`. The worst value over tt, ss and ff is
 given with its corner. Rows of the model, the logic and the flow are not
 measured yet and stand in `signoff/pending` with every row that is not met.
 
@@ -67,8 +67,8 @@ measured yet and stand in `signoff/pending` with every row that is not met.
 | bias_startup | ≤ 2 µs | 0.934 µs | ss | bias bench, 1 µs supply ramp | met |
 | duty | 47 to 53% | 49.16 to 50.96% | ss, sample 12 | buffer bench, 20 mismatch samples a corner | met |
 | buffer_swing | ≥ 300 mV | 526 mV | ff | buffer bench | met |
-| lock_typical | locked | locked, last change 0.006 ps a cycle | tt | loop bench | met |
-| lock_corners | locked | locked at tt and ff, ss one-sided (D16I 12.7 ps before CKS) | tt, ss, ff | loop bench | pending |
+| lock_typical | locked | locked, recovery 0.88, decay 0.804 against 0.802, last change 0.006 ps | tt | loop bench | met |
+| lock_corners | locked | locked at tt and ff, ss stops on its settle check | tt, ss, ff | loop bench | pending |
 | spur | ≤ −40 dBc | −48.9 dBc (tt −54.9 dBc), no figure at ss | ff | loop bench, last 16 cycles | pending |
 | dj | ≤ 3 ps | 3.24 ps (tt 1.40 ps), no figure at ss | ff | loop bench, noiseless, worst reference period of the last 16 | pending |
 | power (analog blocks only) | ≤ 20 mW whole IP | 13.8 mW | tt | loop bench, VDD times mean supply current | pending (logic power not measured) |
@@ -100,26 +100,37 @@ at ss, 1.19 V at ff), one LVT NMOS Vgs below VDD. The injection bench's
 per-pulse transfer at each corner is plotted below
 (`doc/plots/injection_transfer.png`).
 
-The loop bench judges lock by the decision of architecture section 4, which
-also rejects a clean clock 42 ppm off. At tt the core starts at band 6,
-code 42, -0.0088% from 16 fref, the settle converges and the 10 ps step is
-seen whole. The step goes towards the sampler's decision point, and the
-sampler changes its decision where the tank passes 3.4 ps from the
-transfer's lock point (toff_ps). The tracking filter steps only on 16 net
-votes of BBI, 64 reference cycles apart, because the phase needs about 30
-cycles to settle after a step at ss. It therefore holds its code through
-the 32 measured cycles, and the run judges the injection lock at the
-starting code with the filter's votes printed for every cycle
-(`doc/notes/loop-lock-attempts.md`). The phase converges to 0.006 ps a cycle
-and the core is locked, with spur -54.9 dBc and dj 1.40 ps. At ss the core rests
-at band 0, code 30 with D16I 12.7 ps before CKS, beyond the step's reach,
-so the sampler never changes its decision and the bench stops on its edge
-check (`doc/notes/div-cks-tracking.md`). At ff the whole deck now holds its
-operating point at the levels of its part decks (`doc/notes/loop-ff-op.md`),
-the tuning runs read true, and the core locks at band 15, code 39 with spur
--48.9 dBc, but dj reads 3.24 ps against 3 ps, with the tank dipping more
-(AM -35.7 dBc on the tank). The loop bench's ngspice analyses take about
-75 CPU minutes a corner, and the CI run above took 86 minutes on 8 cores.
+The loop bench judges lock by the decision of architecture section 4.
+After the 10 ps step the lane must come back to within 20% of the step of
+its phase on the cycle before it, the ratio of successive changes must lie
+within 20% of 1 - beta from the bench's own injection fit, and the last
+change must be below 0.1 ps a cycle. Clean clocks at 0, ±5, ±42 and
+±100 ppm read unlocked in the measurement tests
+(`doc/notes/loop-lock-decision.md`). At tt the core starts at band 6,
+code 42, -0.0088% from 16 fref. The step goes towards the sampler's
+decision point, the lane decays by 0.804 a cycle against 1 - beta = 0.802,
+recovers 88% of the step and ends at 0.006 ps a cycle, so the core is
+locked, with spur -54.9 dBc and dj 1.40 ps. The recovery falls short of the
+whole step because the nine settle cycles before it were still converging.
+The sampler changes its decision where the tank passes 3.4 ps from the
+transfer's lock point (toff_ps). BBI's changes are printed and not
+required, since the detector's offset is judged on its own. The tracking
+filter steps only on 16 net votes of BBI, 64 reference cycles apart, so it
+holds its code through the run (`doc/notes/loop-lock-attempts.md`). At ff
+the core locks at band 15, code 39 (recovery 0.91, decay 0.748 against
+0.772) with spur -48.9 dBc, but dj reads 3.24 ps against 3 ps, with the
+tank dipping more (AM -35.7 dBc on the tank). At ss (band 0, code 30) the
+settle was still walking by 0.45 ps a cycle when the step came, so the
+bench stops on its settle check and gives no figure. Read from its
+waveform, the core follows the step (9.25 of 10 ps) and decays by 0.816
+against 0.876, but comes back only 37% of the way to its phase before the
+step and creeps by 0.03 ps a cycle at the end. Runs with no step
+(`make rest`) show why. The start is not at rest, because the core's gate
+bias (ss) and the knob voltage (ff) still move from the held operating
+point (`doc/notes/loop-rest.md`). The loop bench's ngspice analyses took
+about 33 CPU minutes a corner in this CI run, 100 minutes of the run's 147,
+and `make test` took 38 minutes on 8 cores. The same bench took twice that
+in CI runs with other simulations on the machine (`doc/notes/loop-cpu.md`).
 The lock transient below shows the tank's phase against the pulse
 centre and the code for every cycle of the tt run.
 

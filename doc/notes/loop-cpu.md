@@ -77,3 +77,17 @@ The DAC's transistors do not switch during a loop run, since the code
 holds for 64 reference cycles, and device bypass would skip them, but the
 global bypass moved the tank by 6.9 ps (section 2). The divider is the
 largest share and the next lever, without taking a device out of the IP.
+
+## 5. CI runs
+
+The CI run on a clean clone of the revision with the profile spent
+5,999.7 s of ngspice analysis in the loop bench, about 2,000 s a corner
+for its tuning runs, its injection fit and 41 reference cycles, out of
+8,794.6 s for the whole run, and `make test` took 2,262 s on 8 cores. The
+CI run before it spent 13,555 s in the same bench, with more simulations
+sharing the machine, and took 86 minutes. The budget of 45 CPU minutes a corner
+is therefore met with one or two other simulations on the machine and
+missed with many,
+and the specification's run form of 32 cycles from a resting state is not
+built yet.
+

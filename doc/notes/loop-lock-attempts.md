@@ -16,6 +16,7 @@ each from `signoff sim signoff/ilcm.toml loop --corner X`.
 | 5 | The filter's 16-cycle frame vote replaced by a vote accumulator that steps on 8 net votes, on the re-centred core | tt band 6, code 39 (-0.0003% free-running). The phase converges at code 39 and changes by 0.02 ps a cycle at cycles 30 to 34, spur -55.4 dBc, dj 1.40 ps in those periods, AM tank -43.0 / lane -68.4 dBc, 13.8 mW. The step moved the phase away from the sampler's decision point, so BBI stayed 1 and the bench stopped on its BBI check. The eighth vote came on cycle 36, two cycles before the end, and the phase then moved by 0.55 ps a cycle. The settle had also not converged on six cycles: the lock-state shift on cycle 2 moved the phase by 2.1 ps and the last three settle changes add to 2.9 ps |
 | 6 | The filter steps on 16 net votes (64 reference cycles between steps), the step goes towards the sampler's decision point, nine settle cycles | tt band 6, code 39 (-0.0003%), on the core before the DAC regrade. Settled, step seen as -10.0 ps, BBI changes once where the tank passes 7.2 ps, 3.2 ps from the lock point (toff_ps). The phase converges with no code change, last change 0.013 ps a cycle, rest 0.9 ps from the steepest point. locked 1, spur -56.4 dBc, dj 1.40 ps, AM tank -43.0 / lane -68.3 dBc, 13.8 mW, filter votes +6 at the end |
 | 6, CI | The same bench in `.ci/run` on a clean clone, with the regraded DAC, the 1 kohm knob feed and the held operating point | tt band 6, code 42 (-0.0088%): locked, last change 0.006 ps a cycle, toff 3.4 ps, spur -54.9 dBc, dj 1.40 ps, AM tank -42.9 / lane -68.1 dBc, 13.8 mW. ff band 15, code 39 (-0.0031%): locked, toff -4.2 ps, spur -48.9 dBc, dj 3.24 ps, AM tank -35.7 / lane -70.0 dBc, 15.2 mW. ss band 0, code 30: D16I rests 12.7 ps before CKS with the tank 10.0 ps after the pulse centre, BBI 1 on every cycle, bench stopped on its edge check |
+| 7, CI | The lock decision on the step's recovery, the decay ratio against 1 - beta and the last change, BBI's changes printed and not required (`.ci/run` on a clean clone) | tt band 6, code 42: locked, recovery 0.88, decay 0.804 against 0.802, last change 0.006 ps, spur -54.9 dBc, dj 1.40 ps. ff band 15, code 39: locked, recovery 0.91, decay 0.748 against 0.772, spur -48.9 dBc, dj 3.24 ps. ss band 0, code 30: the settle still walked by 0.45 ps a cycle, so the bench stopped on its settle check. On its waveform the core follows the step (9.25 ps) and decays by 0.816 against 0.876, but recovers 0.37, spur -42.5 dBc, dj 1.31 ps (`loop-rest.md`) |
 
 ## 2. Fix
 

@@ -39,6 +39,11 @@ beta 0.10, 0.15 and 0.30, and a core 16 ppm beyond its lock range reads
 unlocked (recovery 0.20). `measure/tests/test_cli.cpp` checks the figures
 that the bench prints.
 
+In the CI run on a clean clone of this revision the bench read tt and ff
+locked (ff recovery 0.91, decay ratio 0.748 against 0.772, last change
+0.020 ps) with the tt figures of the table below, and stopped at ss on its
+settle check.
+
 The loop bench's own runs at tt and ss on this revision (`signoff sim
 signoff/ilcm.toml loop`, schematic) were measured again with the new
 decision, with the bench's own arguments. The figures are given in the
