@@ -84,10 +84,10 @@ The CI run on a clean clone of the revision with the profile spent
 5,999.7 s of ngspice analysis in the loop bench, about 2,000 s a corner
 for its tuning runs, its injection fit and 41 reference cycles, out of
 8,794.6 s for the whole run, and `make test` took 2,262 s on 8 cores. The
-CI run before it spent 13,555 s in the same bench, with more simulations
-sharing the machine, and took 86 minutes. The budget of 45 CPU minutes a corner
-is therefore met with one or two other simulations on the machine and
-missed with many,
-and the specification's run form of 32 cycles from a resting state is not
-built yet.
+CI run before it spent 13,555 s in the same bench and took 86 minutes,
+and the CPU a time point depends on how many simulations share the
+machine (section 4). The budget of 45 CPU minutes a corner is therefore
+met with one or two other simulations on the machine and not yet shown
+with many. The specification's run form of 32 cycles from a resting state
+is not built yet.
 
