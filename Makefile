@@ -58,13 +58,13 @@ crossings: build
 	bash benches/crossings.sh
 
 # ------------------------------------------------------------------------
-# Loop runs with no step at ss and ff, outside CI
+# Loop runs with no step at tt, ss and ff, outside CI
 # ------------------------------------------------------------------------
 # signoff sim exits 1 here, because a run with no step prints no lock rows,
 # so the target judges the bench's own figures at each corner instead.
 rest: build
-	-LOOP_REST=1 signoff sim signoff/ilcm.toml loop --corner ss,ff -j 2 --out build/rest
-	@for corner in ss ff; do \
+	-LOOP_REST=1 signoff sim signoff/ilcm.toml loop --corner tt,ss,ff -j 3 --out build/rest
+	@for corner in tt ss ff; do \
 	    figures=build/rest/spec/loop/$$corner/figures.txt; \
 	    grep -q '^rest_max_change_ps = ' $$figures || { echo "rest: no figures at $$corner" >&2; exit 1; }; \
 	    echo "== rest at $$corner"; grep -E '^(rest_|xtop_)' $$figures; \

@@ -551,11 +551,15 @@ the test named is the one that will cover it.
        is below 0.1 ps a cycle.
      - ``measure/tests/test_lock.cpp``: clean clocks at 0, +/-5, +/-42 and
        +/-100 ppm and a core 16 ppm beyond its lock range read unlocked,
-       locks at beta 0.10, 0.15 and 0.30 read locked, and a lock judged at
-       twice its beta reads unlocked. The tt loop reads locked under it
-       (recovery 0.88, decay ratio 0.804 against 0.802), the ss loop does
-       not, because its settle had not reached its rest
-       (``doc/notes/loop-lock-decision.md``).
+       locks at beta 0.10, 0.15 and 0.30 read locked, a lock judged at
+       twice its beta reads unlocked, and a lock started 3 ps from its
+       rest at beta 0.124 reads locked. The recovery is judged against the
+       rest that the settle before the step heads for
+       (``doc/notes/loop-lock-decision.md``). In the loop bench's
+       32-cycle runs at tt and ss (``signoff sim``, schematic) tt reads
+       locked (recovery 0.85, decay ratio 0.825 against 0.802) and ss
+       unlocked, with a recovery of 0.41, because its rest still creeps
+       by 0.07 ps a cycle (G9).
    * - G2
      - The loop bench judges lock at the code where its tuning runs find
        the frequency null, while a chip rests where BBI dithers: 3.4 ps
@@ -622,14 +626,16 @@ the test named is the one that will cover it.
        from the model's resting state), profiled by block, within
        45 CPU minutes a corner. CI stays within 300 CPU minutes and
        60 minutes on 8 cores.
-     - Open. The CPU table that ``.ci/run`` prints
-       (``benches/cpu_time.sh``). ``benches/profile.sh`` gives the deck's
-       cost a time point by block: the divider with its samplers is the
-       largest share, then the DAC (``doc/notes/loop-cpu.md``). The CI run
-       of the revision with the new lock decision took 38 minutes on
-       8 cores and 147 CPU minutes, 100 of them in the loop bench, on a
-       machine with one or two other simulations. The loop bench still runs 41
-       cycles.
+     - The loop bench runs 32 reference cycles, with the step on the
+       fifth edge and spur and dj over the last 16. Its runs at tt and ss
+       (``signoff sim``, schematic, seven other simulations on the
+       machine) took 1,506 and 1,512 CPU seconds of ngspice analysis,
+       about 25 minutes a corner, 1,200 s of it in the 32 cycles at
+       11 ms a time point. ``.ci/run`` prints each bench's CPU time and
+       share (``benches/cpu_time.sh``). ``benches/profile.sh`` gives the
+       deck's cost a time point by block: the divider with its samplers
+       is the largest share, then the DAC (``doc/notes/loop-cpu.md``).
+       The whole CI run is reported in the README.
    * - G8
      - ngspice lowercases the deck, so the co-simulation library's path is
        lost in a checkout whose path holds a capital. The log says "Unable
@@ -651,11 +657,15 @@ the test named is the one that will cover it.
      - Serious
      - Find the node from the slow nodes' drift over a run with no step,
        and start from its settled value.
-     - Open. ``make rest`` runs the loop with no step at ss and ff and
-       prints the slow nodes (``doc/notes/loop-rest.md``). The phase still
-       changes by up to 0.163 ps (ss) and 0.020 ps (ff) a cycle over the
-       last 16 cycles, against 0.01 ps. The core's gate bias moves most at
-       ss and the knob voltage at ff. The settled start is not built.
+     - Open. ``make rest`` runs the loop with no step at tt, ss and ff
+       and prints the slow nodes. In the 32-cycle form the lane still
+       moves by up to 0.050 ps (tt), 0.298 ps (ss) and 0.044 ps (ff) a
+       cycle over the last 16 cycles, against 0.01 ps. Free runs show
+       two coupled slow states, the gate bias with the tail (33 ns) and
+       the knob's switch nodes (hundreds of ns), which the swing's
+       start-up disturbs at once. Three starts from settled values were
+       tried and none reached rest (``doc/notes/loop-rest.md``), so the
+       row stays open (loop_rest in ``signoff/pending``).
 
 8. Review of the calibration plan
 =================================
@@ -720,9 +730,11 @@ built yet.
        code towards the small side drops the local slope to 0.106, and one
        code puts the rest 20 ps from the steepest point.
      - Serious
-     - The phase error is applied on the first edge from the model's
-       resting state, with the recovery, decay ratio and last-change tests
-       of G1, which are built.
+     - The phase error is applied from the model's resting state, with
+       the recovery, decay ratio and last-change tests of G1, which are
+       built.
      - A made-up record at beta 0.10 in ``measure/tests/test_lock.cpp``
-       reads locked. The step still follows a settle of nine cycles until
-       the loop starts at rest.
+       reads locked. The loop bench runs 32 cycles with the step on the
+       fifth edge, since the bench's own prediction of the rest is not
+       good to 2 ps until the model exists, and judges the recovery
+       against the rest that the four cycles before the step head for.

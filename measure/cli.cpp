@@ -538,6 +538,7 @@ void run_loop(const std::vector<std::string>& arguments, std::ostream& out)
             if (std::isfinite(lock.decay_ratio))
                 figure(report, "decay_ratio", lock.decay_ratio, 4);
             figure(report, "last_change_ps", lock.last_change * 1e12, 4);
+            figure(report, "phase_before_ps", lock.phase_before * 1e12, 3);
             figure(report, "rest_before_ps", lock.rest_before * 1e12, 3);
             figure(report, "rest_phase_ps", lock.rest_phase * 1e12, 3);
             if (tank)

@@ -18,6 +18,9 @@ namespace {
 
 constexpr double not_judged = std::numeric_limits<double>::quiet_NaN();
 
+// A fitted ratio above this is a drift, not a settle.
+constexpr double max_settle_ratio = 0.95;
+
 std::string ps(double seconds)
 {
     char text[32];
@@ -88,14 +91,6 @@ LockResult lock_decision(const std::vector<CycleRecord>& cycles, const LockSetti
     result.settled = result.settle_last_change < settings.settle_last * std::abs(settings.step)
                      && result.settle_movement < settings.settle_total * std::abs(settings.step);
 
-    // --- Recovery --------------------------------------------------------
-
-    result.rest_before = cycles[step_cycle - 1].phase;
-    result.rest_phase = mean_phase(cycles, count - settings.rest_cycles, count, period);
-    result.recovery = 1.0 - std::abs(wrap(result.rest_phase - result.rest_before, period))
-                                / std::abs(settings.step);
-    result.recovered = result.recovery >= settings.recovery_min;
-
     // --- Decay ratio -----------------------------------------------------
 
     double product = 0.0;
@@ -110,6 +105,20 @@ LockResult lock_decision(const std::vector<CycleRecord>& cycles, const LockSetti
     result.decay_ratio = square > 0.0 ? product / square : not_judged;
     const double expected = 1.0 - settings.beta;
     result.decays = std::abs(result.decay_ratio - expected) <= settings.ratio_margin * expected;
+
+    // --- Recovery --------------------------------------------------------
+
+    const double ratio = result.decay_ratio > 0.0 && result.decay_ratio < max_settle_ratio
+                             ? result.decay_ratio
+                             : expected;
+    const bool same_code = cycles[step_cycle - 1].code == cycles[step_cycle - 2].code;
+    const double to_come = same_code ? change(cycles, step_cycle - 1, period) * ratio / (1.0 - ratio) : 0.0;
+    result.phase_before = cycles[step_cycle - 1].phase;
+    result.rest_before = result.phase_before + to_come;
+    result.rest_phase = mean_phase(cycles, count - settings.rest_cycles, count, period);
+    result.recovery = 1.0 - std::abs(wrap(result.rest_phase - result.rest_before, period))
+                                / std::abs(settings.step);
+    result.recovered = result.recovery >= settings.recovery_min;
 
     // --- Last change -----------------------------------------------------
 

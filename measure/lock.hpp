@@ -44,7 +44,8 @@ struct LockResult {
     double step_response;           // e_K - e_(K-1)
     double settle_last_change;
     double settle_movement;
-    double rest_before;             // e on the last cycle before K
+    double phase_before;            // e on the last cycle before K
+    double rest_before;             // rest that the settle before K heads for
     double rest_phase;              // mean e over the last rest cycles
     double recovery;                // 1 - |rest_phase - rest_before| / |step|
     double decay_ratio;             // fitted d_(k+1) / d_k after the step, NaN without changes
@@ -56,9 +57,12 @@ struct LockResult {
 
 // Locked means three things after the step at cycle K:
 // - recovered: the rest over the last rest_cycles lies within
-//   (1 - recovery_min) of the step of the phase on the last cycle before
-//   K, whereas a free-running clock keeps the whole step. A settle that is
-//   still converging makes this cycle the nearest to the final rest;
+//   (1 - recovery_min) of the step of the rest before K, whereas a
+//   free-running clock keeps the whole step. The rest before K is the
+//   phase on cycle K - 1 plus what its last change still leaves to come,
+//   d r / (1 - r), with r the fitted ratio below, or 1 - beta when that
+//   ratio is not below 0.95. A start a few ps from its rest therefore
+//   reads the rest that it heads for;
 // - decays: the ratio d_(k+1) / d_k of successive changes d_k = e_k -
 //   e_(k-1), fitted by least squares over k > K, lies within ratio_margin
 //   of 1 - beta, as an injection lock's error does;

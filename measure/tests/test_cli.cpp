@@ -238,7 +238,7 @@ TEST_CASE(cli_loop_on_locked_clock)
                     "--phase-csv", csv}));
     CHECK(result.status == 0);
     CHECK(result.err.empty());
-    CHECK(result.figures.size() == 20);
+    CHECK(result.figures.size() == 21);
     CHECK(result.lines.size() == 32);
 
     CHECK_NEAR(result.figures.at("locked"), 1.0, 0.0);
@@ -282,7 +282,7 @@ TEST_CASE(cli_loop_without_tank_or_code)
 {
     const Run result = run(loop_arguments(loop_file()));
     CHECK(result.status == 0);
-    CHECK(result.figures.size() == 16);
+    CHECK(result.figures.size() == 17);
     CHECK(result.figures.count("tank_rest_ps") == 0);
     CHECK(result.figures.count("am_tank_dbc") == 0);
     CHECK_NEAR(result.figures.at("locked"), 1.0, 0.0);

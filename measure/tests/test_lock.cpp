@@ -185,7 +185,7 @@ TEST_CASE(lock_rejects_clean_clocks)
     CHECK_NEAR(still.recovery, 0.0, 1e-9);
 
     const LockResult fast = lock_decision(record(clean_clock(-100.0)), settings(0.10));
-    CHECK(fast.recovered);
+    CHECK(!fast.converged);
     CHECK(fast.decays);
     CHECK_NEAR(fast.last_change, 0.4e-12, 1e-18);
     CHECK_NEAR(fast.frequency_error_ppm, -100.0, 0.01);
@@ -214,7 +214,7 @@ TEST_CASE(lock_rejects_core_beyond_lock_range_map)
     CHECK(!result.locked);
     CHECK(!result.recovered);
     CHECK(result.converged);
-    CHECK_NEAR(result.recovery, 0.200, 0.005);
+    CHECK_NEAR(result.recovery, 0.027, 0.005);
     CHECK_NEAR((theta[31] - theta[16]) / omega, 0.96e-12, 0.02e-12);
     CHECK_NEAR(result.step_response, -step, 0.5e-12);
 }
@@ -269,7 +269,9 @@ TEST_CASE(lock_settle_before_step)
     CHECK(!result.settled);
     CHECK_NEAR(result.settle_last_change, 1e-12, 1e-18);
     CHECK_NEAR(result.settle_movement, 3e-12, 1e-18);
-    CHECK_NEAR(result.rest_before, 42e-12, 1e-18);
+    CHECK_NEAR(result.phase_before, 42e-12, 1e-18);
+    CHECK_NEAR(result.rest_before, 42e-12 + 1e-12 * 0.85 / 0.15, 1e-18);
+    CHECK(!result.recovered);
 
     // 0.4 ps last, 1.2 ps over three: the total fails alone
     const auto creeping = [](int k) {
@@ -278,6 +280,24 @@ TEST_CASE(lock_settle_before_step)
     const LockResult creep = lock_decision(record(creeping), settings());
     CHECK(!creep.settled);
     CHECK(creep.settle_last_change < 0.05 * step);
+}
+
+// A start 3 ps from its rest at beta = 0.124 still carries 2 ps on the
+// cycle before the step. The rest it heads for is the one the lane comes
+// back to.
+TEST_CASE(lock_from_start_off_its_rest)
+{
+    const double beta = 0.124;
+    const double rest = 43e-12;
+    const auto phase = [=](int k) {
+        const double start = rest + 3e-12 * std::pow(1.0 - beta, k);
+        return k < step_cycle ? start : start - step * std::pow(1.0 - beta, k - step_cycle);
+    };
+    const LockResult result = lock_decision(record(phase), settings(beta));
+    CHECK(result.locked);
+    CHECK_NEAR(result.phase_before, rest + 3e-12 * std::pow(1.0 - beta, 3), 1e-18);
+    CHECK_NEAR(result.rest_before, rest, 0.01e-12);
+    CHECK(result.recovery > 0.95);
 }
 
 TEST_CASE(lock_needs_the_step)

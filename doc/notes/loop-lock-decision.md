@@ -64,3 +64,49 @@ the settle was still walking by 0.45 ps a cycle, 6 ps short of its rest,
 and the bench stops on its settle check, so ss gives no figure. The core
 there follows the step (9.25 ps) and decays within the margin, but then
 creeps back by 0.03 ps a cycle, as the start is not at rest.
+
+## 4. Run form and the rest before the step
+
+The loop bench now runs 32 reference cycles in all: the aligned first
+edge, the lock-state choice on the second, two more cycles, the 10 ps step
+on the fifth edge and 28 cycles after it, with spur and dj over the last
+16. The plan gives both "the phase error on the first edge" and "the step
+on the fifth edge". The fifth edge is used, because without the model the
+bench's own prediction of the rest is not good to 2 ps. At tt the tuning
+run's free-running error (-0.0088%) and beta (0.198) put the rest 1.8 ps
+after the lock point, and the lane rested 1.0 ps before it, so an error
+on the first edge judged against that prediction would read a recovery
+of 0.72 for a true lock.
+
+The four cycles before the step are not a rest either, since the start is
+placed at the transfer's zero and not at the rest. The recovery is
+therefore judged against the rest that the settle before the step heads
+for: the phase on cycle K - 1 plus its last change times r / (1 - r), with
+r the decay ratio fitted after the step (or 1 - beta when that ratio is
+0.95 or more). A lock started 3 ps from its rest at beta 0.124 still
+carries 2 ps on the cycle before the step and reads a recovery above 0.95
+with this (`lock_from_start_off_its_rest`). A clean clock drifting d a
+cycle gains at most 9d from it at beta 0.10, and must still drift by more
+than 0.3 ps a cycle to pass the recovery, which the last-change limit
+rejects. The core 16 ppm beyond its lock range now reads a recovery of
+0.03, and the settle check is printed but no longer stops the bench.
+
+The loop bench's runs in this form at tt and ss (`signoff sim
+signoff/ilcm.toml loop`, schematic, the CKS replica still AC-coupled and
+held until the first edge) gave the figures in the following table.
+
+| Figure | tt | ss |
+|---|---|---|
+| beta of the loop's own fit | 0.198 | 0.124 |
+| decay ratio (1 - beta) | 0.825 (0.802) | 0.787 (0.876) |
+| phase on cycle K - 1, rest it heads for | -113.12, -114.74 ps | -38.47, -36.37 ps |
+| rest over the last four cycles | -116.19 ps | -30.49 ps |
+| recovery | 0.855 | 0.411 |
+| last change | 0.006 ps | 0.071 ps |
+| locked | 1 | 0 |
+| spur, dj | -54.9 dBc, 1.47 ps | -43.0 dBc, 1.25 ps |
+
+At ss the lane decays to within 0.02 ps of -31.9 ps by cycle 13 and then
+creeps back by 0.07 to 0.1 ps a cycle to the end, as the slow state of
+`loop-rest.md` moves its rest. The core there is injection-locked, but
+its rest is not the one it heads for, so the decision reads it unlocked.
