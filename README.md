@@ -49,9 +49,8 @@ table.
 ## 3. Results
 
 Every figure below comes from the schematic (no layout is drawn yet) and
-from one `.ci/run` on a clean clone of the revision with the lock decision
-on the step's recovery and decay, which runs `signoff run
-signoff/ilcm.toml`. The worst value over tt, ss and ff is
+from one `.ci/run` on a clean clone of the revision with the loop bench
+in 32 cycles, which runs `signoff run signoff/ilcm.toml`. The worst value over tt, ss and ff is
 given with its corner. Rows of the model, the logic and the flow are not
 measured yet and stand in `signoff/pending` with every row that is not met.
 
@@ -67,10 +66,10 @@ measured yet and stand in `signoff/pending` with every row that is not met.
 | bias_startup | ≤ 2 µs | 0.934 µs | ss | bias bench, 1 µs supply ramp | met |
 | duty | 47 to 53% | 49.16 to 50.96% | ss, sample 12 | buffer bench, 20 mismatch samples a corner | met |
 | buffer_swing | ≥ 300 mV | 526 mV | ff | buffer bench | met |
-| lock_typical | locked | locked, recovery 0.88, decay 0.804 against 0.802, last change 0.006 ps | tt | loop bench | met |
-| lock_corners | locked | locked at tt and ff, ss stops on its settle check | tt, ss, ff | loop bench | pending |
-| spur | ≤ −40 dBc | −48.9 dBc (tt −54.9 dBc), no figure at ss | ff | loop bench, last 16 cycles | pending |
-| dj | ≤ 3 ps | 3.24 ps (tt 1.40 ps), no figure at ss | ff | loop bench, noiseless, worst reference period of the last 16 | pending |
+| lock_typical | locked | locked, recovery 0.85, decay 0.825 against 0.802, last change 0.006 ps | tt | loop bench | met |
+| lock_corners | locked | locked at tt, not at ss (recovery 0.41) or ff (0.79), whose starts are not at rest | tt, ss, ff | loop bench | pending |
+| spur | ≤ −40 dBc | −43.0 dBc (tt −54.9, ff −49.0 dBc) | ss | loop bench, last 16 cycles | met |
+| dj | ≤ 3 ps | 3.23 ps (tt 1.47, ss 1.25 ps) | ff | loop bench, noiseless, worst reference period of the last 16 | pending |
 | power (analog blocks only) | ≤ 20 mW whole IP | 13.8 mW | tt | loop bench, VDD times mean supply current | pending (logic power not measured) |
 
 The project's own rows hold the budgets of the injection path and the
@@ -100,39 +99,41 @@ at ss, 1.19 V at ff), one LVT NMOS Vgs below VDD. The injection bench's
 per-pulse transfer at each corner is plotted below
 (`doc/plots/injection_transfer.png`).
 
-The loop bench judges lock by the decision of architecture section 4.
-After the 10 ps step the lane must come back to within 20% of the step of
-its phase on the cycle before it, the ratio of successive changes must lie
-within 20% of 1 - beta from the bench's own injection fit, and the last
-change must be below 0.1 ps a cycle. Clean clocks at 0, ±5, ±42 and
-±100 ppm read unlocked in the measurement tests
-(`doc/notes/loop-lock-decision.md`). At tt the core starts at band 6,
-code 42, -0.0088% from 16 fref. The step goes towards the sampler's
-decision point, the lane decays by 0.804 a cycle against 1 - beta = 0.802,
-recovers 88% of the step and ends at 0.006 ps a cycle, so the core is
-locked, with spur -54.9 dBc and dj 1.40 ps. The recovery falls short of the
-whole step because the nine settle cycles before it were still converging.
-The sampler changes its decision where the tank passes 3.4 ps from the
-transfer's lock point (toff_ps). BBI's changes are printed and not
-required, since the detector's offset is judged on its own. The tracking
-filter steps only on 16 net votes of BBI, 64 reference cycles apart, so it
-holds its code through the run (`doc/notes/loop-lock-attempts.md`). At ff
-the core locks at band 15, code 39 (recovery 0.91, decay 0.748 against
-0.772) with spur -48.9 dBc, but dj reads 3.24 ps against 3 ps, with the
-tank dipping more (AM -35.7 dBc on the tank). At ss (band 0, code 30) the
-settle was still walking by 0.45 ps a cycle when the step came, so the
-bench stops on its settle check and gives no figure. Read from its
-waveform, the core follows the step (9.25 of 10 ps) and decays by 0.816
-against 0.876, but comes back only 37% of the way to its phase before the
-step and creeps by 0.03 ps a cycle at the end. Runs with no step
-(`make rest`) show why. The start is not at rest, because the core's gate
-bias (ss) and the knob voltage (ff) still move from the held operating
-point (`doc/notes/loop-rest.md`). The loop bench's ngspice analyses took
-about 33 CPU minutes a corner in this CI run, 100 minutes of the run's 147,
-and `make test` took 38 minutes on 8 cores. The same bench took twice that
-in CI runs with other simulations on the machine (`doc/notes/loop-cpu.md`).
-The lock transient below shows the tank's phase against the pulse
-centre and the code for every cycle of the tt run.
+The loop bench runs 32 reference cycles in all, at 200 steps a cycle from
+the held operating point: the first edge placed on the free-running tank
+so that the pulse lands on the transfer's zero, the lock-state choice on
+the second edge, the 10 ps step on the fifth and spur and dj over the last
+16. It judges lock by the decision of architecture section 4. After the
+step the lane must come back to within 20% of the step of the rest that
+its settle before the step heads for, the ratio of successive changes
+must lie within 20% of 1 - beta from the bench's own injection fit, and
+the last change must be below 0.1 ps a cycle. Clean clocks at 0, ±5, ±42
+and ±100 ppm read unlocked in the measurement tests
+(`doc/notes/loop-lock-decision.md`). In the CI run on a clean clone the
+core locks at tt (band 6, code 42, -0.0088% from 16 fref), decays by 0.825
+a cycle against 1 - beta = 0.802, recovers 85% of the step and ends at
+0.006 ps a cycle, with spur -54.9 dBc and dj 1.47 ps. The sampler changes
+its decision where the tank passes 3.4 ps from the transfer's lock point
+(toff_ps). At ss (band 0, code 30) and ff (band 15, code 39) the cores
+follow the step and decay within the margin, but neither starts at rest.
+The ss lane creeps back by 0.07 ps a cycle after its decay and recovers
+41% of the step, the ff lane recovers 79%, so both read unlocked. ss gives
+spur -43.0 dBc and dj 1.25 ps, ff -49.0 dBc and 3.23 ps, with the tank
+dipping more at ff (AM -35.7 dBc on the tank).
+In that CI run `make test` took 27 minutes on 8 cores and the ngspice
+analyses 116 CPU minutes, 69 of them in the loop bench (about 23 a corner,
+`doc/notes/loop-cpu.md`). `.ci/run` prints each bench's CPU time and share.
+BBI's changes are printed and not required, since the detector's offset
+is judged on its own, and the tracking filter steps only on 16 net votes
+of BBI, 64 reference cycles apart, so it holds its code through the run
+(`doc/notes/loop-lock-attempts.md`). Runs with no step (`make rest`) show
+that the start is not at rest. Over the last 16 cycles the lane still
+moves by up to 0.050 ps (tt), 0.298 ps (ss) and 0.044 ps (ff) a cycle,
+because the gate bias with the tail and the knob's switch nodes settle
+slowly from the held operating point, and three starts from settled
+values did not reach rest (`doc/notes/loop-rest.md`). The lock transient
+below shows the tank's phase against the pulse centre and the code for
+every cycle of the tt run.
 
 Until the sequencer exists, the bench itself picks the divider's lock state
 by delaying the reference once by whole half output periods
@@ -167,7 +168,7 @@ make test     # unit tests, the logic testbench, then signoff run on each config
 `make plots` redraws the committed plots in `doc/plots/` from the last runs
 (it needs gnuplot). `make profile` reruns 2 ns of the last `make loop` deck
 with one block left out at a time and prints the CPU a time point of each.
-`make rest` runs the loop at ss and ff with no step and prints how far the
+`make rest` runs the loop at tt, ss and ff with no step and prints how far the
 phase and the slow nodes still move over the last 16 cycles. `make crossings` runs the block benches at the corner
 crossings (slow and cold, fast and hot at 1.71 V, passives against the
 transistors) outside CI and writes `doc/crossings.md`. `.ci/run` installs the packages it uses and calls

@@ -91,3 +91,17 @@ met with one or two other simulations on the machine and not yet shown
 with many. The specification's run form of 32 cycles from a resting state
 is not built yet.
 
+
+## 6. Run form
+
+The loop bench now runs the specification's 32 reference cycles in all,
+with the step on the fifth edge, in place of nine settle cycles and 32
+after the step. Its runs at tt and ss on that revision (`signoff sim
+signoff/ilcm.toml loop`, schematic, with seven other simulations on the
+machine) spent 1,506 and 1,512 s of ngspice analysis, about 25 CPU
+minutes a corner: 1,200 s for the 32 cycles (about 107,000 time points
+at 11 ms), 98 s for the injection fit and 200 to 210 s for the tuning
+runs. That meets the budget of 45 CPU minutes a corner with room left,
+so the divider, the largest share a time point, was not changed for
+speed. It stays the first lever when the model's benches and the
+extracted core join CI.

@@ -91,22 +91,27 @@ than 0.3 ps a cycle to pass the recovery, which the last-change limit
 rejects. The core 16 ppm beyond its lock range now reads a recovery of
 0.03, and the settle check is printed but no longer stops the bench.
 
-The loop bench's runs in this form at tt and ss (`signoff sim
-signoff/ilcm.toml loop`, schematic, the CKS replica still AC-coupled and
-held until the first edge) gave the figures in the following table.
+The CI run on a clean clone of the revision with this form (`.ci/run`,
+schematic, the CKS replica still AC-coupled and held until the first edge)
+gave the figures in the following table. Its tt and ss runs match the
+bench's own earlier runs at those corners to the last digit.
 
-| Figure | tt | ss |
-|---|---|---|
-| beta of the loop's own fit | 0.198 | 0.124 |
-| decay ratio (1 - beta) | 0.825 (0.802) | 0.787 (0.876) |
-| phase on cycle K - 1, rest it heads for | -113.12, -114.74 ps | -38.47, -36.37 ps |
-| rest over the last four cycles | -116.19 ps | -30.49 ps |
-| recovery | 0.855 | 0.411 |
-| last change | 0.006 ps | 0.071 ps |
-| locked | 1 | 0 |
-| spur, dj | -54.9 dBc, 1.47 ps | -43.0 dBc, 1.25 ps |
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| beta of the loop's own fit | 0.198 | 0.124 | 0.228 |
+| decay ratio (1 - beta) | 0.825 (0.802) | 0.787 (0.876) | 0.719 (0.772) |
+| phase on cycle K - 1, rest it heads for | -113.12, -114.74 ps | -38.47, -36.37 ps | 70.48, 69.97 ps |
+| rest over the last four cycles | -116.19 ps | -30.49 ps | 67.86 ps |
+| recovery | 0.855 | 0.411 | 0.789 |
+| last change | 0.006 ps | 0.071 ps | 0.013 ps |
+| locked | 1 | 0 | 0 |
+| spur, dj | -54.9 dBc, 1.47 ps | -43.0 dBc, 1.25 ps | -49.0 dBc, 3.23 ps |
 
 At ss the lane decays to within 0.02 ps of -31.9 ps by cycle 13 and then
 creeps back by 0.07 to 0.1 ps a cycle to the end, as the slow state of
-`loop-rest.md` moves its rest. The core there is injection-locked, but
-its rest is not the one it heads for, so the decision reads it unlocked.
+`loop-rest.md` moves its rest. At ff the last change before the step was
+-0.20 ps, and the run with no step shows the next changes growing to
+-0.36 ps before they shrink, so the rest that the last change points to
+is 2.1 ps from where the lane ends.
+Both cores are injection-locked, but neither starts at rest, and the
+decision reads them unlocked.
