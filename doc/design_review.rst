@@ -593,9 +593,19 @@ the test named is the one that will cover it.
      - Serious
      - A DC-coupled replica input or a CKS0 pulse of fixed width, and no
        bench element on any node of the IP.
-     - Open. A short bench of CKS against the INJ centre at REF duties of
-       45, 50 and 55% and after REF stops for 1 us, with oxide and
-       junction rows on the path, at tt, ss and ff.
+     - Open. A draft of the short bench (CKS against the INJ centre at
+       REF duties of 45, 50 and 55% and after REF stops for 1 us, with
+       oxide and junction figures on the path) read the AC-coupled path
+       at tt and ss: CKS moved by 9.7 ps (tt) and 2.5 ps (ss) over the
+       three duties and by 122.5 ps and 151.5 ps on the first edges after
+       the stop, with 2.26 V and 2.15 V of oxide and 0.46 V and 0.44 V of
+       forward junction bias. At ff its transient did not converge. A
+       DC-coupled replica input is being sized and is not built, so the
+       bench and its rows are not in CI yet, and the loop bench still
+       holds CKS0 at its running mean until the first edge (cks_path in
+       ``signoff/pending``). The loop bench also starts the tank with a
+       10 fC kick across it in its first 120 ps, which stands for the
+       noise that starts a real oscillator.
    * - G5
      - The injection transfer is fitted at code 32, and the loop rests
        elsewhere. c/A is -0.021 at code 32 and -0.125 at code 42 (tt), and

@@ -123,6 +123,9 @@ dipping more at ff (AM -35.7 dBc on the tank).
 In that CI run `make test` took 27 minutes on 8 cores and the ngspice
 analyses 116 CPU minutes, 69 of them in the loop bench (about 23 a corner,
 `doc/notes/loop-cpu.md`). `.ci/run` prints each bench's CPU time and share.
+The divider's CKS replica still takes CKS0 through an AC coupling, so the
+bench holds CKS0 at its running mean until the first edge, and the
+DC-coupled input is not built yet (cks_path in `signoff/pending`).
 BBI's changes are printed and not required, since the detector's offset
 is judged on its own, and the tracking filter steps only on 16 net votes
 of BBI, 64 reference cycles apart, so it holds its code through the run
