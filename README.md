@@ -120,8 +120,8 @@ The ss lane creeps back by 0.07 ps a cycle after its decay and recovers
 41% of the step, the ff lane recovers 79%, so both read unlocked. ss gives
 spur -43.0 dBc and dj 1.25 ps, ff -49.0 dBc and 3.23 ps, with the tank
 dipping more at ff (AM -35.7 dBc on the tank).
-In that CI run `make test` took 27 minutes on 8 cores and the ngspice
-analyses 116 CPU minutes, 69 of them in the loop bench (about 23 a corner,
+In that CI run `make test` took 30 minutes on 8 cores and the ngspice
+analyses 114 CPU minutes, 76 of them in the loop bench (about 25 a corner,
 `doc/notes/loop-cpu.md`). `.ci/run` prints each bench's CPU time and share.
 The divider's CKS replica still takes CKS0 through an AC coupling, so the
 bench holds CKS0 at its running mean until the first edge, and the
@@ -136,7 +136,7 @@ because the gate bias with the tail and the knob's switch nodes settle
 slowly from the held operating point, and three starts from settled
 values did not reach rest (`doc/notes/loop-rest.md`). The lock transient
 below shows the tank's phase against the pulse centre and the code for
-every cycle of the tt run.
+every cycle of the tt run from the lock-state choice on.
 
 Until the sequencer exists, the bench itself picks the divider's lock state
 by delaying the reference once by whole half output periods

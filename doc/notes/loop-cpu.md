@@ -105,3 +105,9 @@ runs. That meets the budget of 45 CPU minutes a corner with room left,
 so the divider, the largest share a time point, was not changed for
 speed. It stays the first lever when the model's benches and the
 extracted core join CI.
+
+The CI run on a clean clone of the revision that lists the CKS path as
+open spent 4,588 s of ngspice analysis in the loop bench, about 25 CPU
+minutes a corner, out of 6,863 s for the whole run, and `make test` took
+1,775 s on 8 cores. Its loop figures match the bench's own runs above to
+the last digit.
