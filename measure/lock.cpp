@@ -112,7 +112,8 @@ LockResult lock_decision(const std::vector<CycleRecord>& cycles, const LockSetti
                              ? result.decay_ratio
                              : expected;
     const bool same_code = cycles[step_cycle - 1].code == cycles[step_cycle - 2].code;
-    const double to_come = same_code ? change(cycles, step_cycle - 1, period) * ratio / (1.0 - ratio) : 0.0;
+    const double to_come
+        = same_code ? change(cycles, step_cycle - 1, period) * ratio / (1.0 - ratio) : 0.0;
     result.phase_before = cycles[step_cycle - 1].phase;
     result.rest_before = result.phase_before + to_come;
     result.rest_phase = mean_phase(cycles, count - settings.rest_cycles, count, period);

@@ -129,8 +129,8 @@ DC-coupled input is not built yet (cks_path in `signoff/pending`).
 BBI's changes are printed and not required, since the detector's offset
 is judged on its own, and the tracking filter steps only on 16 net votes
 of BBI, 64 reference cycles apart, so it holds its code through the run
-(`doc/notes/loop-lock-attempts.md`). Runs with no step (`make rest`) show
-that the start is not at rest. Over the last 16 cycles the lane still
+(`doc/notes/loop-lock-attempts.md`). Runs with no step (`make rest`, schematic)
+show that the start is not at rest. Over the last 16 cycles the lane still
 moves by up to 0.050 ps (tt), 0.298 ps (ss) and 0.044 ps (ff) a cycle,
 because the gate bias with the tail and the knob's switch nodes settle
 slowly from the held operating point, and three starts from settled
