@@ -76,6 +76,8 @@ module ilcm_regs (
     logic [BUS_BITS-1:0] bus_sync;
     logic [BUS_BITS-1:0] bus_last;
     logic [BUS_BITS-1:0] bus_held;
+    logic [3:0]          state_held;
+    logic [15:0]         codes_held;
 
     ilcm_sync #(.W(BUS_BITS)) bus_sync_stage (
         .clk(pclk), .rst_n(prst_n),
@@ -92,6 +94,8 @@ module ilcm_regs (
             if (bus_sync == bus_last) bus_held <= bus_sync;
         end
     end
+
+    assign {state_held, codes_held} = bus_held;
 
     // ------------------------------------------------------------------------
     // APB decode
@@ -179,8 +183,8 @@ module ilcm_regs (
         if (psel && !pwrite) begin
             case (paddr)
                 ADDR_CTRL:    prdata[1:0]   = mode;
-                ADDR_STATUS:  prdata[7:0]   = {bus_held[19:16], 1'b0, calerr_sync, lor_sync, lock_sync};
-                ADDR_CODES:   prdata[15:0]  = bus_held[15:0];
+                ADDR_STATUS:  prdata[7:0]   = {state_held, 1'b0, calerr_sync, lor_sync, lock_sync};
+                ADDR_CODES:   prdata[15:0]  = codes_held;
                 ADDR_FREERUN: prdata[9:0]   = {fr_code, fr_band};
                 ADDR_FLAGS:   prdata[2:0]   = flags;
                 default:      prdata        = '0;
