@@ -13,11 +13,12 @@ RTL_TB     := rtl/tb/ilcm_track_tb.sv
 all: build loop
 
 include measure/measure.mk
+include model/model.mk
 
 # ------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------
-build: measure build/rtl/ilcm_track_tb
+build: measure build/rtl/ilcm_track_tb model
 
 build/rtl/ilcm_track_tb: $(RTL) $(RTL_TB)
 	@mkdir -p $(@D)
@@ -36,7 +37,7 @@ loop: build
 # ------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------
-test: build test-measure test-rtl lint-rtl signoff pending
+test: build test-measure test-model test-rtl lint-rtl signoff pending
 
 test-rtl: build/rtl/ilcm_track_tb
 	vvp -n build/rtl/ilcm_track_tb
