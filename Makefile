@@ -13,12 +13,13 @@ RTL_TB     := rtl/tb/ilcm_track_tb.sv
 all: build loop
 
 include measure/measure.mk
+include rtl/rtl.mk
 include model/model.mk
 
 # ------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------
-build: measure build/rtl/ilcm_track_tb model
+build: measure build/rtl/ilcm_track_tb ctrl model
 
 build/rtl/ilcm_track_tb: $(RTL) $(RTL_TB)
 	@mkdir -p $(@D)
@@ -37,7 +38,7 @@ loop: build
 # ------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------
-test: build test-measure test-model test-rtl lint-rtl signoff pending
+test: build test-measure test-model test-rtl lint-rtl test-ctrl lint-ctrl synth-ctrl signoff pending
 
 test-rtl: build/rtl/ilcm_track_tb
 	vvp -n build/rtl/ilcm_track_tb
