@@ -76,6 +76,8 @@ void Simulator::apply(const ControlOutputs& next)
         divider_.polarity_change();
     if (next.slip && !outputs_.slip)
         divider_.slip();
+    if (next.lock && !outputs_.lock)
+        lock_rise_ = now_;
     outputs_ = next;
 }
 

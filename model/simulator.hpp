@@ -62,6 +62,8 @@ public:
     void apb_write(std::uint8_t address, std::uint32_t data);
 
     const ControlOutputs& outputs() const { return outputs_; }
+    double lock_rise() const { return lock_rise_; }
+    const Params& params() const { return params_; }
     const Tank& tank() const { return tank_; }
     const Divider& divider() const { return divider_; }
     const Injection& injection() const { return injection_; }
@@ -94,6 +96,7 @@ private:
     ControlInputs  inputs_;
     ControlOutputs outputs_;
     double now_         = 0.0;
+    double lock_rise_   = -1.0;
     double pclk_half_;
     double next_pclk_;
     double output_rate_;
