@@ -25,6 +25,7 @@ constexpr double cold_limit   = 200e-6;
 constexpr double tie_window   = 10e-6;
 constexpr double track_settle = 2e-6;
 constexpr double track_limit  = 50e-6;
+constexpr int    track_codes  = 2;
 constexpr double pi           = 3.14159265358979323846;
 
 const char* const usage =
@@ -212,13 +213,14 @@ int run_figures(const Params& params)
     figure("tie_code_moves", code_moves, 0);
 
     // track_bw_mhz is 1 / (2 pi t), where t runs from a reference frequency
-    // step worth one code, made 2 us after the TIE window, to the code's move.
+    // step worth two codes, made 2 us after the TIE window, to the code's
+    // first move.
     chip.sim().run_until(chip.sim().now() + track_settle);
-    const TrackResult track = track_step(chip, track_limit);
-    if (!track.moved || track.code_after != track.code_before + 1) {
-        std::fprintf(stderr, "ilcm_model: the code went from %d to %d after a one-code "
-                     "frequency step (limit %.0f us)\n", track.code_before, track.code_after,
-                     track_limit * 1e6);
+    const TrackResult track = track_step(chip, track_codes, track_limit);
+    if (!track.moved || track.code_after != track.code_before + 1 || !track.locked) {
+        std::fprintf(stderr, "ilcm_model: after a two-code frequency step the code went from "
+                     "%d to %d with LOCK %s (limit %.0f us)\n", track.code_before,
+                     track.code_after, track.locked ? "high" : "low", track_limit * 1e6);
         return 1;
     }
     figure("track_bw_mhz", 1e-6 / (2.0 * pi * track.code_time), 4);

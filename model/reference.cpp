@@ -25,7 +25,7 @@ void Reference::add(const ReferenceChange& change)
 {
     if (change.frequency < 0.0)
         throw ModelError("reference: negative frequency");
-    if (change.time <= last_)
+    if (change.time < last_)
         throw ModelError("reference: a change must come after the last edge");
     const auto at = std::upper_bound(
         changes_.begin(), changes_.end(), change.time,

@@ -145,7 +145,7 @@ double tie_peak_to_peak(Chip& chip, double window, int& code_moves)
     return high - low;
 }
 
-TrackResult track_step(Chip& chip, double limit)
+TrackResult track_step(Chip& chip, int codes, double limit)
 {
     Simulator& sim = chip.sim();
     const Params& params = sim.params();
@@ -153,14 +153,16 @@ TrackResult track_step(Chip& chip, double limit)
     result.code_before = sim.outputs().code;
     const int band = sim.outputs().band;
     const int trim_before = sim.outputs().trim;
-    const int neighbour = result.code_before < code_count - 1 ? result.code_before + 1
-                                                              : result.code_before - 1;
-    const double one_code = params.tune.frequency(band, neighbour)
-                          - params.tune.frequency(band, result.code_before);
+    const int target = std::clamp(result.code_before + codes, 0, code_count - 1);
+    if (target == result.code_before)
+        throw ModelError("track: no room for a code step from code "
+                         + std::to_string(result.code_before));
+    const double frequency_step = params.tune.frequency(band, target)
+                                - params.tune.frequency(band, result.code_before);
 
     Reference& reference = chip.reference();
     const double start = sim.now();
-    reference.add({start, reference.frequency() + one_code / 16.0});
+    reference.add({start, reference.frequency() + frequency_step / 16.0});
 
     bool trim_seen = false;
     result.moved = sim.run_until(
@@ -174,6 +176,7 @@ TrackResult track_step(Chip& chip, double limit)
         start + limit);
     result.code_time = sim.now() - start;
     result.code_after = sim.outputs().code;
+    result.locked = sim.outputs().lock;
     return result;
 }
 

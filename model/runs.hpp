@@ -76,13 +76,15 @@ struct TrackResult {
     double trim_time   = 0.0;    // step to the trim's first move
     int    code_before = 0;
     int    code_after  = 0;
+    bool   locked      = false;
 };
 
 // Lane TIE against REF, peak to peak, over a window from now
 double tie_peak_to_peak(Chip& chip, double window, int& code_moves);
 
-// Reference frequency step worth one code at the present band and code
-TrackResult track_step(Chip& chip, double limit);
+// Reference frequency step worth a number of codes from the present band
+// and code, run until the code first moves
+TrackResult track_step(Chip& chip, int codes, double limit);
 
 // Lane phase error on each edge after a reference phase step on the
 // first, from rest at a held band and code with injection on

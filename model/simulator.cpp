@@ -21,8 +21,8 @@ Simulator::Simulator(const Params& params, Control& control, Reference& referenc
     : params_(params),
       control_(control),
       reference_(reference),
-      tank_(params.tune, params.dac_tau_s),
-      injection_(params),
+      tank_(params_.tune, params_.dac_tau_s),
+      injection_(params_),
       pclk_half_(0.5 / options.pclk_hz),
       next_pclk_(0.5 / options.pclk_hz),
       output_rate_(2.0 * pi * 16.0 * params.fref_hz)

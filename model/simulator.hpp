@@ -85,7 +85,7 @@ private:
         bool          error = false;
     };
 
-    const Params& params_;
+    const Params  params_;
     Control&      control_;
     Reference&    reference_;
     Tank          tank_;

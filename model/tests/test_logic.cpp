@@ -13,48 +13,74 @@ using ilcm::model::test::cases_dir;
 
 namespace {
 
-// architecture's start-up budget, reset release to LOCK
+// reset release to LOCK, the start-up budget of the architecture
 constexpr double lock_budget = 31.8e-6;
+constexpr double cold_limit  = 200e-6;
 
-void cold_start_locks(const std::string& file, double fref)
+Params made_up(const std::string& name)
 {
-    const Params params = read_params(cases_dir() + "/" + file);
-    Chip chip(params, fref, RunOptions{});
-    const ColdResult result = chip.cold_start(200e-6, {});
-    CHECK(result.locked);
-    if (result.lock_time > lock_budget) {
-        char detail[120];
-        std::snprintf(detail, sizeof detail, "%s at %.2f MHz: LOCK after %.2f us", file.c_str(),
-                      fref * 1e-6, result.lock_time * 1e6);
-        CHECK_CONTAINS(std::string(detail), "within the 31.8 us budget");
+    return read_params(cases_dir() + "/" + name + ".params");
+}
+
+// Every made-up corner at one reference frequency. The message lists each
+// corner that missed.
+void cold_starts_lock(double fref)
+{
+    std::string misses;
+    for (const char* name : {"typical", "slow", "fast"}) {
+        Chip chip(made_up(name), fref, RunOptions{});
+        const ColdResult result = chip.cold_start(cold_limit, {});
+        char line[96];
+        if (!result.locked)
+            std::snprintf(line, sizeof line, " %s: no LOCK;", name);
+        else if (result.lock_time > lock_budget)
+            std::snprintf(line, sizeof line, " %s: LOCK after %.2f us;", name,
+                          result.lock_time * 1e6);
+        else
+            continue;
+        misses += line;
     }
+    if (!misses.empty())
+        CHECK_CONTAINS("within 31.8 us at " + std::to_string(fref * 1e-6) + " MHz:" + misses,
+                       "no misses");
+}
+
+ColdResult lock_at(Chip& chip)
+{
+    const ColdResult result = chip.cold_start(cold_limit, {});
+    CHECK(result.locked);
+    return result;
 }
 
 }  // namespace
 
+// ------------------------------------------------------------------------
+// Cold start
+// ------------------------------------------------------------------------
 TEST_CASE(cold_start_locks_at_the_low_reference)
 {
-    cold_start_locks("typical.params", 243.75e6);
+    cold_starts_lock(243.75e6);
 }
 
 TEST_CASE(cold_start_locks_at_the_centre_reference)
 {
-    cold_start_locks("typical.params", 250e6);
+    cold_starts_lock(250e6);
 }
 
 TEST_CASE(cold_start_locks_at_the_high_reference)
 {
-    cold_start_locks("typical.params", 256.25e6);
+    cold_starts_lock(256.25e6);
 }
 
+// ------------------------------------------------------------------------
+// Loss of reference
+// ------------------------------------------------------------------------
 TEST_CASE(lor_clears_lock_when_the_reference_stops)
 {
-    const Params params = read_params(cases_dir() + "/typical.params");
+    const Params params = made_up("typical");
     Chip chip(params, params.fref_hz, RunOptions{});
-    const ColdResult result = chip.cold_start(200e-6, {});
-    CHECK(result.locked);
+    lock_at(chip);
 
-    // stop just after an edge; LOCK must fall with LOR
     Simulator& sim = chip.sim();
     const double stop = sim.now();
     chip.reference().add({stop, 0.0});
@@ -68,7 +94,33 @@ TEST_CASE(lor_clears_lock_when_the_reference_stops)
     CHECK(cleared);
     CHECK(sim.outputs().lor);
     CHECK(!lock_with_lor);
+    CHECK(!sim.outputs().injen);
 
-    // 8 quiet D64 periods and two synchronising ones, about 2.6 ns each
-    CHECK(sim.now() - stop < 12.0 * 64.0 / 4e9 + 1e-9);
+    // 8 quiet D64 periods and the synchronising ones, 16 ns each
+    CHECK(sim.now() - stop < 12 * 16e-9);
+}
+
+TEST_CASE(reference_returns_at_another_frequency_and_relocks)
+{
+    const Params params = made_up("typical");
+    Chip chip(params, 243.75e6, RunOptions{});
+    lock_at(chip);
+
+    // stop for 2 us, return at 250 MHz
+    Simulator& sim = chip.sim();
+    const double stop = sim.now();
+    chip.reference().add({stop, 0.0});
+    chip.reference().add({stop + 2e-6, 250e6});
+    sim.run_until(stop + 2e-6);
+    CHECK(sim.outputs().lor);
+    CHECK(!sim.outputs().lock);
+
+    const bool relocked = sim.run_until([&] { return sim.outputs().lock; }, stop + 2e-6 + 100e-6);
+    CHECK(relocked);
+    const double relock = sim.now() - stop - 2e-6;
+    if (relock > lock_budget) {
+        char line[96];
+        std::snprintf(line, sizeof line, "LOCK %.2f us after the reference returned", relock * 1e6);
+        CHECK_CONTAINS(std::string(line), "within 31.8 us");
+    }
 }
