@@ -3,8 +3,11 @@
 // ------------------------------------------------------------------------
 #include "check.hpp"
 
+#include "injection.hpp"
 #include "noise.hpp"
 #include "params.hpp"
+#include "reference.hpp"
+#include "simulator.hpp"
 
 #include <cmath>
 
@@ -58,4 +61,50 @@ TEST_CASE(core_noise_follows_the_high_pass)
     const double omega = 2.0 * pi * 16.0 * params.fref_hz;
     const double flat = 2.0 * h * std::pow(2.0 * pi * period / beta, 2) / (omega * omega);
     CHECK_NEAR(jitter.osc_s, std::sqrt(flat * 90e3), 0.01 * std::sqrt(flat * 90e3));
+}
+
+// Seeded noise at zero frequency error: the lane before each pulse obeys
+// e' = (1 - beta) e + beta (edge jitter) + (core walk), so its variance is
+// (beta^2 sigma_edge^2 + walk) / (beta (2 - beta)), plus the buffer's.
+TEST_CASE(seeded_noise_matches_the_discrete_lock)
+{
+    Params params = read_params(cases_dir() + "/typical.params");
+    params.noise->dac_v_rthz = 0.0;
+    const int band = 7, code = 42;
+    const double f = params.tune.frequency(band, code);
+    const double first = 1e-9;
+
+    ControlOutputs held;
+    held.band = band;
+    held.code = code;
+    held.injen = true;
+    FixedControl control(held);
+    Reference reference(f / 16.0, first);
+    RunOptions options;
+    options.seed = 11;
+    options.tank_phase = 100.0 - Injection(params).stable_point() / (2.0 * pi) - f * first;
+    Simulator sim(params, control, reference, options);
+
+    const int settle = 500;
+    const int count = 40000;
+    double sum = 0.0;
+    double square = 0.0;
+    sim.on_edge = [&](const EdgeRecord& edge) {
+        if (edge.index < settle)
+            return;
+        sum += edge.lane_before;
+        square += edge.lane_before * edge.lane_before;
+    };
+    sim.run_until(first + (settle + count - 0.5) * 16.0 / f);
+    const double mean = sum / count;
+    const double measured = std::sqrt(square / count - mean * mean);
+
+    const double beta = params.inj_beta;
+    const double period = 16.0 / f;
+    const double level = 0.5 * (1e-11 * 1e12 + std::pow(10.0, -12.2) * 16e12);
+    const double walk = 4.0 * pi * pi * level * period / std::pow(2.0 * pi * f, 2);
+    const double edge = params.noise->inj_s;
+    const double expected = std::sqrt((beta * beta * edge * edge + walk) / (beta * (2.0 - beta))
+                                      + std::pow(params.noise->buf_s, 2));
+    CHECK_NEAR(measured, expected, 0.05 * expected);
 }
