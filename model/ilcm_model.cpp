@@ -138,6 +138,7 @@ int run_cold(const Params& params, const Options& options)
                     state_name(phase.state).c_str(), phase.band, phase.code, phase.trim);
     });
     if (!result.locked) {
+        std::fflush(stdout);
         std::fprintf(stderr, "ilcm_model: no LOCK within %.0f us\n", cold_limit * 1e6);
         return 1;
     }
@@ -169,6 +170,7 @@ int run_figures(const Params& params)
     const LockSweep sweep = lock_sweep(params, frefs, cold_limit);
     int status = 0;
     if (sweep.failures) {
+        std::fflush(stdout);
         std::fprintf(stderr, "ilcm_model: %d of %zu cold starts reached no LOCK within %.0f us, "
                      "the first at %.4f MHz and state %d\n", sweep.failures,
                      frefs.size() * lock_states, cold_limit * 1e6, sweep.first_fail_fref * 1e-6,
@@ -198,6 +200,7 @@ int run_figures(const Params& params)
     Chip chip(params, fref, RunOptions{});
     const ColdResult cold = chip.cold_start(cold_limit, {});
     if (!cold.locked) {
+        std::fflush(stdout);
         std::fprintf(stderr, "ilcm_model: the cold start at %.4f MHz, state 0, reached no LOCK\n",
                      fref * 1e-6);
         return 1;
@@ -218,6 +221,7 @@ int run_figures(const Params& params)
     chip.sim().run_until(chip.sim().now() + track_settle);
     const TrackResult track = track_step(chip, track_codes, track_limit);
     if (!track.moved || track.code_after != track.code_before + 1 || !track.locked) {
+        std::fflush(stdout);
         std::fprintf(stderr, "ilcm_model: after a two-code frequency step the code went from "
                      "%d to %d with LOCK %s (limit %.0f us)\n", track.code_before,
                      track.code_after, track.locked ? "high" : "low", track_limit * 1e6);
@@ -272,9 +276,11 @@ int main(int argc, char** argv)
         }
         throw UsageError{"unknown command " + command};
     } catch (const UsageError& error) {
+        std::fflush(stdout);
         std::cerr << "ilcm_model: " << error.message << "\n" << usage;
         return 2;
     } catch (const std::exception& error) {
+        std::fflush(stdout);
         std::cerr << "ilcm_model: " << error.what() << "\n";
         return 1;
     }

@@ -9,7 +9,9 @@ command `build/model/ilcm_model`. It runs the control logic
 physical number comes from one parameter file written by the model bench
 at a corner. Time advances from event to event. The events are the
 reference edges, the CK4 edges (every second reference edge, rising on
-every fourth), both edges of D64 and both edges of PCLK (50 MHz). A
+every fourth), both edges of D64 and both edges of PCLK (50 MHz). PCLK
+runs throughout, as on the chip, because the register block's
+synchronisers need it before STATUS can be read. A
 reference that stops, returns at another frequency or jumps in phase is
 an ordinary list of changes.
 
