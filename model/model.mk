@@ -73,4 +73,4 @@ $(MODEL_BUILD)/model_tests: $(MODEL_TEST_OBJ) $(MODEL_BUILD)/libilcm_model.a
 model: $(MODEL_BUILD)/libilcm_model.a $(MODEL_BUILD)/ilcm_model $(MODEL_BUILD)/model_tests
 
 test-model: model
-	$(MODEL_BUILD)/model_tests tests/cases/model $(MODEL_BUILD)/scratch
+	$(MODEL_BUILD)/model_tests tests/cases/model $(MODEL_BUILD)/scratch model/tests/misses.txt

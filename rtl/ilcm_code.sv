@@ -110,8 +110,10 @@ module ilcm_code #(
                 pending_up   <= 1'b0;
                 pending_down <= 1'b0;
             end else if (search) begin
+                // Each search window runs on the band under trial, so the
+                // bank follows the search on every cycle, not only at its end.
                 code <= 6'd32;
-                if (band_load) band <= band_value;
+                if (search || band_load) band <= band_value;
                 pending_up   <= 1'b0;
                 pending_down <= 1'b0;
             end else if (freeze) begin

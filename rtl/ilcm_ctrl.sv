@@ -46,6 +46,10 @@ module ilcm_ctrl (
     logic [3:0] fr_band;
     logic [5:0] fr_code;
     logic       inj_allow;
+    // CTRL.RESTART is decoded but the sequencer does not take it yet.
+    /* verilator lint_off UNUSEDSIGNAL */
+    logic       restart_toggle;
+    /* verilator lint_on UNUSEDSIGNAL */
     logic       calerr;
     logic [3:0] state;
 
@@ -71,7 +75,8 @@ module ilcm_ctrl (
         .fr_band   (fr_band),
         .fr_code   (fr_code),
         .byp       (byp),
-        .inj_allow (inj_allow)
+        .inj_allow      (inj_allow),
+        .restart_toggle (restart_toggle)
     );
 
     ilcm_lor lor_detect (.d64(d64), .ck4(ck4), .rst_n(rst_n), .lor(lor));

@@ -6,6 +6,9 @@
 #include <cmath>
 #include <cstdio>
 #include <exception>
+#include <fstream>
+#include <map>
+#include <sstream>
 #include <iostream>
 #include <vector>
 
@@ -60,10 +63,43 @@ void set_dirs(const std::string& cases, const std::string& scratch)
     scratch_path() = scratch;
 }
 
-int run_all()
+// misses.txt: a case name and its reason a line. A listed case that fails
+// is printed as a miss and does not fail the run, and a listed case that
+// passes is printed so that its line can go.
+std::map<std::string, std::string> read_misses(const std::string& path)
+{
+    std::map<std::string, std::string> misses;
+    std::ifstream in(path);
+    if (!in)
+        throw ModelError("cannot read the list of misses " + path);
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        std::string name, reason;
+        fields >> name;
+        std::getline(fields >> std::ws, reason);
+        if (reason.empty())
+            throw ModelError(path + ":" + std::to_string(number) + ": a miss needs a reason");
+        bool known = false;
+        for (const auto& c : registry())
+            known = known || name == c.name;
+        if (!known)
+            throw ModelError(path + ":" + std::to_string(number) + ": no case named " + name);
+        misses[name] = reason;
+    }
+    return misses;
+}
+
+int run_all(const std::string& misses_path)
 {
     int passed = 0;
     int failed = 0;
+    int missed = 0;
+    const auto misses = read_misses(misses_path);
     for (const Case& c : registry()) {
         std::string message;
         try {
@@ -74,14 +110,21 @@ int run_all()
             message = std::string("unexpected exception: ") + error.what();
         }
 
+        const auto listed = misses.find(c.name);
         if (message.empty()) {
             ++passed;
+            if (listed != misses.end())
+                std::cout << "PASS " << c.name << " (listed as a miss, now passes)\n";
+        } else if (listed != misses.end()) {
+            ++missed;
+            std::cout << "MISS " << c.name << ": " << message << "\n"
+                      << "     listed: " << listed->second << "\n";
         } else {
             ++failed;
             std::cout << "FAIL " << c.name << ": " << message << "\n";
         }
     }
-    std::cout << passed << " passed, " << failed << " failed\n";
+    std::cout << passed << " passed, " << missed << " listed misses, " << failed << " failed\n";
     return failed == 0 ? 0 : 1;
 }
 

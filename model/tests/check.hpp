@@ -14,7 +14,7 @@ struct Failure {
 };
 
 bool register_case(const char* name, void (*body)());
-int run_all();
+int run_all(const std::string& misses_path);
 
 // inputs kept in the repository, and a folder for files the tests write
 const std::string& cases_dir();
