@@ -76,10 +76,11 @@ module ilcm_code_tb;
         check("reset values", 8, 32);
         #20 rst_n = 1'b1;
 
-        // search parks the code and takes the band
+        // search parks the code and follows the band under trial
+        band_value = 4'd3;
         search = 1'b1;
         pulse_load(50);
-        check("search ignores a load", 8, 32);
+        check("search ignores a load and takes the band under trial", 3, 32);
         @(posedge ck4) #1 band_load = 1'b1;
         band_value = 4'd5;
         @(posedge ck4) #1 band_load = 1'b0;
