@@ -60,12 +60,17 @@ following table.
      - Serious
      - Rotational frequency acquisition on the two samplers before
        injection. Both samplers are built (BBI and BBQ).
-     - Model cold start and the logic bench, not built yet.
+     - Acquisition is built in ``ilcm_acquire``. The model tests start
+       cold at 243.75, 250 and 256.25 MHz on made-up parameter files and
+       lock in every case, in 33.2 to 40.9 us (model), over the 31.8 us
+       budget (listed misses). The logic bench is not built yet.
    * - DR4
      - /64 counted on CK4 reads the beat, not the count.
      - Serious
      - The counter runs on D64 with a synchronised window.
-     - Logic bench cases, not built yet. D64 is an output of ``ilcm_div``.
+     - ``ilcm_band_count`` counts D64 in its own domain, tested by
+       ``rtl/tb/ilcm_band_count_tb.sv``. The logic bench cases at 0.83 to
+       1.17 times CK4 are not built yet.
    * - DR5
      - There are 32 lock states and ALIGN ran once.
      - Serious
@@ -74,14 +79,19 @@ following table.
        decisions. POL and SLIP exist in ``ilcm_div``.
      - ``benches/div.sp`` prints the shift of one POL toggle and one SLIP
        pulse. Until the sequencer exists, the loop bench picks the lock
-       state itself (section 4 of the datasheet). Model cases not built yet.
+       state itself (section 4 of the datasheet). ALIGN is built in
+       ``ilcm_align``, and the model tests start from divider states 0 to
+       31 through the cold starts. The logic bench is not built yet.
    * - DR6
      - Logic clocked by the reference cannot see the reference go away.
      - Serious
      - Loss-of-reference detection on D64, registers on PCLK, asynchronous
        reset assertion.
-     - Logic bench and Icarus reset test, not built yet. The tracking
-       filter resets asynchronously (``rtl/tb/ilcm_track_tb.sv``).
+     - ``rtl/tb/ilcm_lor_tb.sv`` (CK4 stopped high and low, then returned)
+       and the Icarus reset test ``rtl/tb/ilcm_ctrl_reset_tb.sv`` (no
+       unknown output with CK4 running, stuck low and stuck high). The
+       model test of a reference stopped while locked sees LOCK fall with
+       LOR. The logic bench is not built yet.
    * - DR7
      - The string DAC reached only part of the knob at ff cold, with steps
        near 0.1%.
@@ -137,8 +147,9 @@ concerns a part that is still listed as not built.
      - After a reference return, a mode change or lost lock, the sequencer
        repeats band search and frequency acquisition with injection off
        before ALIGN. A band hop loads the code that keeps the frequency.
-     - Not built yet. The rule stands in the sequencer's pending row, with
-       a model case of 243.75 MHz to 250 MHz.
+     - Built in ``ilcm_seq`` and ``ilcm_code``. The model test of a
+       reference returning at another frequency relocks in 37.2 us (model,
+       made-up parameters, over the 31.8 us budget, a listed miss).
    * - R2
      - D16I has a falling edge eight output periods from the rising one, so
        BBI can toggle in two of the 32 states, and the wrong one inverts
@@ -146,8 +157,9 @@ concerns a part that is still listed as not built.
      - Serious
      - ALIGN accepts only the state in which BBQ shows the rising edge,
        tries tracking in both neighbours and keeps the one that dithers.
-     - Not built yet. The rule stands in the sequencer's pending row, with
-       all 32 starting states and both residue signs as model cases.
+     - Built in ``ilcm_align``. The model's lock sweep starts from all 32
+       divider states. The forced residue of both signs is not a case
+       yet (pending key ``model``).
    * - R3
      - Local mismatch between the CKS replica and the D16I path is not
        budgeted. About 6 ps of offset gives 3.7 ps of deterministic jitter
@@ -168,15 +180,18 @@ concerns a part that is still listed as not built.
      - Serious
      - Add the injection path's jitter through the injection low-pass, and
        the DAC and buffer contributions, to the rj estimate.
-     - Not built yet. The rule stands in the model's pending row.
+     - The model's rj sums the core through the injection's high-pass, the
+       injection edge through its low-pass, the DAC and the buffer. Its
+       noise lines come from made-up files until the model bench is built.
    * - R5
      - With the reference stopped, CK4 stops, so LOCK stays high and
        bypass cannot be left for free-run.
      - Serious
      - Clear LOCK asynchronously on LOR, and drive BYP and INJEN from logic
        clocked without the reference (PCLK or D64).
-     - Not built yet. The rule stands in the sequencer's pending row, with
-       a logic bench case.
+     - LOR clears LOCK asynchronously in ``ilcm_ctrl``, and BYP and the
+       injection permission leave flops on PCLK (``ilcm_regs``). The logic
+       bench case of free-run entered from bypass is not built yet.
 
 4. Review of the first cut
 ==========================

@@ -45,6 +45,8 @@ table.
 | ilcm_dac | `circuits/ilcm_dac.spice` | 6-bit res_high_po string DAC, replica-referenced top, string current scaled by BAND |
 | ilcm_buf | `circuits/ilcm_buf.spice` | Two resistor-loaded CML stages with the bypass mux |
 | ilcm_track | `rtl/ilcm_track.sv` | Bang-bang integral tracking filter (SystemVerilog) |
+| ilcm_ctrl | `rtl/ilcm_ctrl.sv` | Control logic: start-up sequencer, band search on D64, frequency acquisition, ALIGN, detector calibration, loss of reference, APB registers (`doc/datasheet-registers.rst`) |
+| model | `model/` | Phase-domain model around the Verilated ilcm_ctrl, a library and the `ilcm_model` command (`doc/model.md`) |
 
 ## 3. Results
 
