@@ -10,6 +10,7 @@
 #include "frequency.hpp"
 #include "inject.hpp"
 #include "lock.hpp"
+#include "noise.hpp"
 #include "phase.hpp"
 #include "power.hpp"
 #include "spur.hpp"
@@ -52,7 +53,12 @@ const char* const usage =
     "  ilcm_measure edges --wave F --col COL --level V --from T --to T --min N\n"
     "  ilcm_measure inject --wave F --pos OUTP --neg OUTN --inj INJ --inj-level V\n"
     "                      [--from T] [--fout-nominal HZ] [--before T] [--skip T]\n"
-    "                      [--after T]\n";
+    "                      [--after T]\n"
+    "  ilcm_measure isf --wave F --pos OUTP --neg OUTN --first T --spacing T --count N\n"
+    "                   --charge Q [--settle T] [--order N] [--table F]\n"
+    "  ilcm_measure phasenoise --plan F [--sources F]\n"
+    "  ilcm_measure edgenoise --plan F [--sources F]\n"
+    "  ilcm_measure density --table F --from HZ --to HZ [--devices P,...]\n";
 
 class UsageError : public std::runtime_error {
 public:
@@ -664,6 +670,343 @@ void run_inject(const std::vector<std::string>& arguments, std::ostream& out)
     out << report.str();
 }
 
+
+// --- Noise --------------------------------------------------------------
+
+class PlanReader {
+public:
+    explicit PlanReader(const std::string& path) : path_(path)
+    {
+        std::ifstream file(path);
+        if (!file)
+            throw MeasureError(path + ": cannot open plan");
+        std::string line;
+        std::size_t number = 0;
+        while (std::getline(file, line)) {
+            ++number;
+            const std::size_t hash = line.find('#');
+            if (hash != std::string::npos)
+                line.erase(hash);
+            std::istringstream stream(line);
+            std::vector<std::string> tokens;
+            std::string token;
+            while (stream >> token)
+                tokens.push_back(token);
+            if (!tokens.empty())
+                lines_.push_back({number, tokens});
+        }
+        if (lines_.empty())
+            throw MeasureError(path + ": plan is empty");
+    }
+
+    struct Line {
+        std::size_t number;
+        std::vector<std::string> tokens;
+    };
+
+    const std::vector<Line>& lines() const { return lines_; }
+
+    std::string where(const Line& line) const
+    {
+        return path_ + ":" + std::to_string(line.number) + ": ";
+    }
+
+    double number(const Line& line, std::size_t index) const
+    {
+        double value = 0.0;
+        const char* begin = line.tokens[index].c_str();
+        char* end = nullptr;
+        value = std::strtod(begin, &end);
+        if (end == begin || *end != '\0' || !std::isfinite(value))
+            throw MeasureError(where(line) + "'" + line.tokens[index] + "' is not a number");
+        return value;
+    }
+
+    void need(const Line& line, std::size_t count, const char* form) const
+    {
+        if (line.tokens.size() < count)
+            throw MeasureError(where(line) + "expected '" + form + "'");
+    }
+
+    void exactly(const Line& line, std::size_t count, const char* form) const
+    {
+        if (line.tokens.size() != count)
+            throw MeasureError(where(line) + "expected '" + form + "'");
+    }
+
+private:
+    std::string path_;
+    std::vector<Line> lines_;
+};
+
+std::vector<std::string> rest_of(const PlanReader::Line& line, std::size_t from)
+{
+    return std::vector<std::string>(line.tokens.begin() + static_cast<long>(from), line.tokens.end());
+}
+
+std::string offset_tag(double offset)
+{
+    char text[32];
+    if (offset >= 1e6)
+        std::snprintf(text, sizeof text, "%gmhz", offset / 1e6);
+    else
+        std::snprintf(text, sizeof text, "%gkhz", offset / 1e3);
+    return text;
+}
+
+void write_sources(const std::string& path, const std::vector<std::pair<std::string, std::map<std::string, double>>>& parts)
+{
+    std::ofstream file(path);
+    for (const auto& [part, sources] : parts) {
+        double total = 0.0;
+        for (const auto& [name, value] : sources)
+            total += value;
+        std::vector<std::pair<double, std::string>> order;
+        for (const auto& [name, value] : sources)
+            order.push_back({value, name});
+        std::sort(order.rbegin(), order.rend());
+        for (const auto& [value, name] : order) {
+            char line[200];
+            std::snprintf(line, sizeof line, "%-8s %6.2f%%  %s\n", part.c_str(),
+                          total > 0.0 ? 100.0 * value / total : 0.0, name.c_str());
+            file << line;
+        }
+    }
+    file.close();
+    if (!file)
+        throw MeasureError(path + ": cannot write the source list");
+}
+
+void run_isf(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Flags flags(arguments, {"wave", "pos", "neg", "first", "spacing", "count", "charge",
+                                  "settle", "order", "table"});
+    const std::string path = flags.text("wave");
+    const double first = flags.positive("first");
+    const double spacing = flags.positive("spacing");
+    const int count = flags.count("count");
+    const double charge = flags.number("charge");
+    if (charge == 0.0)
+        throw UsageError("--charge must not be zero");
+    KickSettings settings;
+    if (flags.has("settle"))
+        settings.settle = flags.positive("settle");
+    if (flags.has("order"))
+        settings.drift_order = flags.count("order");
+
+    const Waveform wave = Waveform::load(path);
+    std::ostringstream report;
+    std::vector<KickPhase> kicks;
+    try {
+        const std::vector<double>& time = wave.time();
+        const std::vector<double> tank = wave.difference(flags.text("pos"), flags.text("neg"));
+        std::vector<double> kick_times;
+        for (int k = 0; k < count; ++k)
+            kick_times.push_back(first + k * spacing);
+        double period = 0.0;
+        double residual = 0.0;
+        kicks = kick_phases(crossings(time, tank, 0.0, Edge::rising, time.front(), time.back()),
+                            crossings(time, tank, 0.0, Edge::falling, time.front(), time.back()),
+                            kick_times, settings, period, residual);
+
+        double squares = 0.0;
+        for (const KickPhase& kick : kicks) {
+            char line[128];
+            std::snprintf(line, sizeof line, "kick  time_ns %9.4f  theta_rad %7.4f  dphi_mrad % .5f\n",
+                          kick.time * 1e9, kick.theta, kick.dphi * 1e3);
+            report << line;
+            squares += std::pow(kick.dphi / charge, 2);
+        }
+        figure(report, "isf_freq_hz", 1.0 / period, 1);
+        figure(report, "isf_residual_fs", residual * 1e15, 3);
+        figure(report, "isf_rms_rad_per_pc", std::sqrt(squares / kicks.size()) * 1e-12, 4);
+    } catch (const MeasureError& error) {
+        throw MeasureError(path + ": " + error.what());
+    }
+
+    if (flags.has("table")) {
+        std::ofstream table(flags.text("table"));
+        table << "# theta_rad isf_rad_per_c\n";
+        char line[64];
+        for (const KickPhase& kick : kicks) {
+            std::snprintf(line, sizeof line, "%.6f %.6e\n", kick.theta, kick.dphi / charge);
+            table << line;
+        }
+        table.close();
+        if (!table)
+            throw MeasureError(flags.text("table") + ": cannot write the ISF table");
+    }
+    out << report.str();
+}
+
+void read_isf(const std::string& path, std::vector<double>& theta, std::vector<double>& value)
+{
+    std::ifstream file(path);
+    if (!file)
+        throw MeasureError(path + ": cannot open ISF table");
+    std::string line;
+    std::size_t number = 0;
+    while (std::getline(file, line)) {
+        ++number;
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream stream(line);
+        double t = 0.0;
+        double h = 0.0;
+        std::string extra;
+        if (!(stream >> t >> h) || (stream >> extra) || !std::isfinite(t) || !std::isfinite(h))
+            throw MeasureError(path + ":" + std::to_string(number) + ": expected 'theta isf'");
+        theta.push_back(t);
+        value.push_back(h);
+    }
+    if (theta.empty())
+        throw MeasureError(path + ": no ISF points");
+}
+
+void run_phasenoise(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Flags flags(arguments, {"plan", "sources"});
+    const PlanReader plan(flags.text("plan"));
+
+    double carrier = 0.0;
+    Fourier isf;
+    bool have_isf = false;
+    std::vector<TankPoint> tank;
+    std::vector<SlowGroup> groups;
+    std::vector<double> offsets;
+    for (const auto& line : plan.lines()) {
+        const std::string& key = line.tokens[0];
+        if (key == "carrier") {
+            plan.exactly(line, 2, "carrier HZ");
+            carrier = plan.number(line, 1);
+        } else if (key == "isf") {
+            plan.exactly(line, 3, "isf FILE HARMONICS");
+            std::vector<double> theta;
+            std::vector<double> value;
+            read_isf(line.tokens[1], theta, value);
+            isf = fit_fourier(theta, value, static_cast<int>(plan.number(line, 2)));
+            have_isf = true;
+        } else if (key == "tank") {
+            plan.exactly(line, 3, "tank THETA FILE");
+            tank.push_back({plan.number(line, 1), load_noise_table(line.tokens[2])});
+        } else if (key == "group") {
+            plan.need(line, 5, "group NAME SENSITIVITY FILE PREFIX...");
+            const double sensitivity = plan.number(line, 2);
+            auto found = std::find_if(groups.begin(), groups.end(),
+                                      [&](const SlowGroup& g) { return g.name == line.tokens[1]; });
+            if (found == groups.end()) {
+                groups.push_back({line.tokens[1], sensitivity, rest_of(line, 4), {}});
+                found = groups.end() - 1;
+            } else if (found->sensitivity != sensitivity || found->devices != rest_of(line, 4)) {
+                throw MeasureError(plan.where(line) + "group " + line.tokens[1]
+                                   + " is given twice with different sensitivity or devices");
+            }
+            found->tables.push_back(load_noise_table(line.tokens[3]));
+        } else if (key == "offset") {
+            plan.exactly(line, 2, "offset HZ");
+            offsets.push_back(plan.number(line, 1));
+        } else {
+            throw MeasureError(plan.where(line) + "unknown key '" + key + "'");
+        }
+    }
+    if (!(carrier > 0.0) || !have_isf || offsets.empty())
+        throw MeasureError(flags.text("plan") + ": needs carrier, isf and offset lines");
+
+    const PhaseNoiseResult result = core_phase_noise(isf, tank, groups, carrier, offsets);
+    std::ostringstream report;
+    for (const PhaseNoisePoint& point : result.points) {
+        const std::string tag = offset_tag(point.offset);
+        figure(report, ("white_dbchz_" + tag).c_str(), 10.0 * std::log10(point.white), 2);
+        figure(report, ("flicker_dbchz_" + tag).c_str(), 10.0 * std::log10(std::max(point.flicker, 1e-300)), 2);
+        figure(report, ("total_dbchz_" + tag).c_str(), 10.0 * std::log10(point.white + point.flicker), 2);
+    }
+    figure(report, "corner_hz", result.corner, 0);
+    figure(report, "isf_mean_rad_per_pc", isf.mean * 1e-12, 5);
+    figure(report, "isf_first_rad_per_pc", std::hypot(isf.cosine.empty() ? 0.0 : isf.cosine[0],
+                                                      isf.sine.empty() ? 0.0 : isf.sine[0]) * 1e-12, 5);
+    figure(report, "isf_fit_rms_rad_per_pc", isf.rms * 1e-12, 5);
+
+    if (flags.has("sources"))
+        write_sources(flags.text("sources"), {{"white", result.white_sources},
+                                              {"flicker", result.flicker_sources}});
+    out << report.str();
+}
+
+void run_edgenoise(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Flags flags(arguments, {"plan", "sources"});
+    const PlanReader plan(flags.text("plan"));
+
+    double vdd = 0.0;
+    std::vector<EdgeStage> stages;
+    std::vector<EdgeBias> biases;
+    for (const auto& line : plan.lines()) {
+        const std::string& key = line.tokens[0];
+        if (key == "vdd") {
+            plan.exactly(line, 2, "vdd V");
+            vdd = plan.number(line, 1);
+        } else if (key == "stage") {
+            plan.need(line, 8, "stage NAME ROLE SLEW CURRENT FREQUENCY FILE PREFIX...");
+            EdgeStage stage;
+            stage.name = line.tokens[1];
+            const std::string& role = line.tokens[2];
+            if (role == "common")
+                stage.role = EdgeRole::common;
+            else if (role == "rise")
+                stage.role = EdgeRole::rise;
+            else if (role == "fall")
+                stage.role = EdgeRole::fall;
+            else
+                throw MeasureError(plan.where(line) + "role '" + role + "' is not common, rise or fall");
+            stage.slew = std::abs(plan.number(line, 3));
+            stage.current = std::abs(plan.number(line, 4));
+            stage.frequency = plan.number(line, 5);
+            stage.table = load_noise_table(line.tokens[6]);
+            stage.devices = rest_of(line, 7);
+            stages.push_back(stage);
+        } else if (key == "bias") {
+            plan.need(line, 7, "bias NAME SENSITIVITY LOW HIGH FILE PREFIX...");
+            EdgeBias bias;
+            bias.name = line.tokens[1];
+            bias.sensitivity = plan.number(line, 2);
+            bias.low = plan.number(line, 3);
+            bias.high = plan.number(line, 4);
+            bias.table = load_noise_table(line.tokens[5]);
+            bias.devices = rest_of(line, 6);
+            biases.push_back(bias);
+        } else {
+            throw MeasureError(plan.where(line) + "unknown key '" + key + "'");
+        }
+    }
+
+    const EdgeNoiseResult result = edge_noise(stages, biases, vdd);
+    std::ostringstream report;
+    for (const auto& [name, sigma] : result.stages)
+        figure(report, ("stage_" + name + "_fs").c_str(), sigma * 1e15, 2);
+    figure(report, "centre_fs", result.centre * 1e15, 2);
+    if (flags.has("sources"))
+        write_sources(flags.text("sources"), {{"edge", result.shares}});
+    out << report.str();
+}
+
+void run_density(const std::vector<std::string>& arguments, std::ostream& out)
+{
+    const Flags flags(arguments, {"table", "from", "to", "devices"});
+    double to = 0.0;
+    const double from = window_from(flags, "from", "to", to);
+    const std::vector<std::string> devices
+        = flags.has("devices") ? split_list(flags.text("devices")) : std::vector<std::string>();
+    const NoiseTable table = load_noise_table(flags.text("table"));
+
+    const double all = integrated_power(table, from, to, NoiseKind::all, devices);
+    const double flicker = integrated_power(table, from, to, NoiseKind::flicker, devices);
+    if (!(all > 0.0))
+        throw MeasureError(table.source + ": no noise from the named devices");
+    figure(out, "density_rthz", std::sqrt(all / (to - from)), 12);
+    figure(out, "rms", std::sqrt(all), 9);
+    figure(out, "flicker_share", flicker / all, 4);
+}
+
 }  // namespace
 
 // --- Entry --------------------------------------------------------------
@@ -685,6 +1028,14 @@ int run_cli(const std::vector<std::string>& arguments, std::ostream& out, std::o
             run_edges(arguments, out);
         else if (command == "inject")
             run_inject(arguments, out);
+        else if (command == "isf")
+            run_isf(arguments, out);
+        else if (command == "phasenoise")
+            run_phasenoise(arguments, out);
+        else if (command == "edgenoise")
+            run_edgenoise(arguments, out);
+        else if (command == "density")
+            run_density(arguments, out);
         else
             throw UsageError("unknown subcommand '" + command + "'");
         return 0;

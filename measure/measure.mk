@@ -7,9 +7,9 @@
 MEASURE_BUILD    := build/measure
 MEASURE_CXXFLAGS := -std=c++17 -O2 -Wall -Wextra -MMD -MP
 
-MEASURE_LIBRARY  := waveform crossings frequency tie spur duty power phase am lock inject cli
+MEASURE_LIBRARY  := waveform crossings frequency tie spur duty power phase am lock inject noise cli
 MEASURE_TESTS    := check signals main test_waveform test_crossings test_tie test_phase \
-                    test_am test_spur test_duty test_power test_lock test_inject \
+                    test_am test_spur test_duty test_power test_lock test_inject test_noise \
                     test_cli
 
 MEASURE_LIB_OBJ  := $(MEASURE_LIBRARY:%=$(MEASURE_BUILD)/%.o)
