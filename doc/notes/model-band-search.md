@@ -29,3 +29,9 @@ repository. Its band search ends on the band nearest 16 fref (band 7 at
 250 MHz on the typical file, code 42 after acquisition, trim 30 at LOCK),
 and all 288 cold starts of the three made-up files lock. The remaining
 miss is the lock time (model-acquisition-time).
+
+## 4. Status
+
+ilcm_code now drives BAND from the trial band on every search cycle, and
+rtl/tb/ilcm_code_tb.sv checks it. The four tests above now lock and stay
+listed misses only for the start-up budget (model/tests/misses.txt).
