@@ -45,7 +45,7 @@ void TuneTable::validate(const std::string& file) const
             throw ModelError(where + " must reach codes 0 and 63, line "
                              + std::to_string(entry.lines.front()));
         for (std::size_t i = 1; i < entry.codes.size(); ++i)
-            if (!(entry.frequencies[i] > entry.frequencies[i - 1]))
+            if (!(entry.frequencies[i] < entry.frequencies[i - 1]))
                 throw ModelError(file + ":" + std::to_string(entry.lines[i]) + ": tune: band "
                                  + std::to_string(band) + " is not monotonic in code at code "
                                  + std::to_string(entry.codes[i]));
@@ -82,8 +82,9 @@ double TuneTable::slope(int band, double code) const
 double TuneTable::code_for(int band, double frequency) const
 {
     const Band& entry = bands_.at(band);
+    // frequencies fall with the code, so the search runs in descending order
     const auto upper = std::upper_bound(entry.frequencies.begin(), entry.frequencies.end(),
-                                        frequency);
+                                        frequency, std::greater<double>());
     std::size_t i = static_cast<std::size_t>(upper - entry.frequencies.begin());
     i = std::clamp<std::size_t>(i, 1, entry.frequencies.size() - 1) - 1;
     const double fraction = (frequency - entry.frequencies[i])

@@ -20,7 +20,7 @@ public:
     void add(int band, int code, double frequency, int line);
 
     // Throws, naming the line, for a band that is missing, that does not
-    // reach both end codes or whose frequency does not rise with the code.
+    // reach both end codes or whose frequency does not fall as the code rises.
     void validate(const std::string& file) const;
 
     double frequency(int band, double code) const;

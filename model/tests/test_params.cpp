@@ -30,8 +30,8 @@ TEST_CASE(params_typical_reads)
     CHECK(params.noise.has_value());
     CHECK(params.noise->osc.size() == 2);
     CHECK_NEAR(params.noise->inj_s, 150e-15, 1e-20);
-    CHECK_NEAR(params.tune.frequency(0, 32), 3.70e9, 1.0);
-    CHECK_NEAR(params.tune.frequency(0, 2), 0.5 * (3.655245e9 + 3.661276e9), 1.0);
+    CHECK_NEAR(params.tune.frequency(0, 32), 4.34e9, 1.0);
+    CHECK_NEAR(params.tune.frequency(0, 2), 0.5 * (4.392497e9 + 4.385422e9), 1.0);
 }
 
 TEST_CASE(params_without_noise_reads)
@@ -45,8 +45,8 @@ TEST_CASE(params_tune_interpolates_and_inverts)
     const Params params = read_params(case_file("typical.params"));
     const double f = params.tune.frequency(9, 37.25);
     CHECK_NEAR(params.tune.code_for(9, f), 37.25, 1e-9);
-    CHECK(params.tune.slope(9, 37.25) > 0.0);
-    CHECK_NEAR(params.tune.highest(), 4.390707e9, 1.0);
+    CHECK(params.tune.slope(9, 37.25) < 0.0);
+    CHECK_NEAR(params.tune.highest(), 4.392497e9, 1.0);
 }
 
 TEST_CASE(params_missing_file_fails)

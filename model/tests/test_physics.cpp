@@ -154,7 +154,7 @@ TEST_CASE(code_step_settles_with_dac_tau)
 
     const double span = 12.0 * tau;
     sim.run_until(start + span);
-    CHECK_NEAR(sim.tank().frequency(), f21, 1e-5 * (f21 - f20));
+    CHECK_NEAR(sim.tank().frequency(), f21, 1e-5 * std::abs(f21 - f20));
     const double cycles = f21 * span - (f21 - f20) * tau * (1.0 - std::exp(-span / tau));
     CHECK_NEAR(sim.tank().phase() - start_phase, cycles, 1e-6);
 }

@@ -23,14 +23,15 @@ write() {
         printf "fref_hz           250e6\n"
         printf "dac_tau_ns        %s\n", tau
 
-        # band centres from 3.70 to 4.34 GHz at code 32, graded code step
+        # as on the circuit: band centres from 4.34 down to 3.70 GHz at
+        # code 32, and a graded code step that lowers the frequency
         ratio = exp(log(4.34 / 3.70) / 15)
         for (band = 0; band < 16; band++) {
-            centre = 3.70e9 * scale * ratio ^ band
+            centre = 4.34e9 * scale / ratio ^ band
             for (code = 0; code <= 64; code += 4) {
                 if (code == 64) code = 63
                 x = code - 32
-                printf "tune %2d %2d %.6e\n", band, code, centre * (1 + step * (x + 0.15 * x ^ 3 / (3 * 32 ^ 2)))
+                printf "tune %2d %2d %.6e\n", band, code, centre * (1 - step * (x + 0.15 * x ^ 3 / (3 * 32 ^ 2)))
             }
         }
 
