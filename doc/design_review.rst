@@ -409,6 +409,12 @@ The findings and their fixes are listed in the following table.
        cycle and steps the reference towards the sampler's decision point,
        so that BBI must change. ``rtl/tb/ilcm_track_tb.sv`` checks the
        filter's exact codes.
+   * - F17
+     - ilcm_ctrl took a higher BAND or CODE as faster, but both lower the
+       frequency, so every cold start ended in CALERR.
+     - Serious
+     - Search, acquisition and calibration follow the circuit's sense.
+     - Model cold starts on the oscillator bench's tuning, tt, ss, ff.
 
 5. Review of the revised plan
 =============================

@@ -3,9 +3,10 @@
 // ----------------------------------------------------------------------------
 // With injection off the sampled quadrant of (BBI, BBQ) turns at the beat
 // between D16 and REF, forwards when the core is fast. Each pass times the
-// rotation and loads the whole code offset at once. Quadrant boundaries are
-// counted from the first one crossed, so noise that rocks the samplers across
-// one boundary adds nothing.
+// rotation and loads the whole code offset at once, upwards for a fast core,
+// since a higher code is a slower core. Quadrant boundaries are counted from
+// the first one crossed, so noise that rocks the samplers across one
+// boundary adds nothing.
 
 module ilcm_acquire #(
     parameter int CODE_SCALE = 160,          // CK4 cycles x quadrants a cycle per code
@@ -192,8 +193,8 @@ module ilcm_acquire #(
 
                 APPLY: begin
                     load      <= 1'b1;
-                    load_code <= fast ? 9'(signed'({3'b0, code})) - 9'(signed'({2'b0, offset}))
-                                      : 9'(signed'({3'b0, code})) + 9'(signed'({2'b0, offset}));
+                    load_code <= fast ? 9'(signed'({3'b0, code})) + 9'(signed'({2'b0, offset}))
+                                      : 9'(signed'({3'b0, code})) - 9'(signed'({2'b0, offset}));
                     passes    <= passes + 1'b1;
                     elapsed   <= '0;
                     if (passes == 4'(MAX_PASSES - 1)) begin

@@ -231,20 +231,21 @@ module ilcm_calib #(
                     x2_turned_n = 1'b0;
                     difference  = widen(x2_n) - widen(x1_n);
 
-                    // X2 above X1 is a slow core
+                    // X2 above X1 is a slow core, and a lower code is a
+                    // faster one, so the code steps down
                     if (difference >= 8'(STEP_LIMIT) || difference <= -8'(STEP_LIMIT)) begin
-                        up_n        = difference > 0;
-                        down_n      = difference < 0;
+                        down_n      = difference > 0;
+                        up_n        = difference < 0;
                         one_ready_n = 1'b0;
                         settled_n   = '0;
                         x1_known_n  = 1'b0;
                         x2_known_n  = 1'b0;
-                        moved_one   = widen(x1_n) + (up_n ? -8'(FEED_ONE) : 8'(FEED_ONE));
-                        moved_two   = widen(x2_n) + (up_n ? -8'(FEED_TWO) : 8'(FEED_TWO));
+                        moved_one   = widen(x1_n) + (down_n ? -8'(FEED_ONE) : 8'(FEED_ONE));
+                        moved_two   = widen(x2_n) + (down_n ? -8'(FEED_TWO) : 8'(FEED_TWO));
                         x1_n        = clamp(moved_one);
                         x2_n        = clamp(moved_two);
                         railed      = moved_one != widen(x1_n) || moved_two != widen(x2_n);
-                        railed_high = !up_n;
+                        railed_high = !down_n;
                     end else begin
                         settled_n = settled + 1'b1;
                     end
@@ -302,13 +303,14 @@ module ilcm_calib #(
                     end
                 end
 
-                // A trim above its value at lock is a slower core
+                // A trim above its value at lock is a slower core, so the
+                // code steps down to a faster one
                 drift = widen(rest_n) - widen(rest_lock);
                 if (drift > 8'(DEAD_ZONE)) begin
-                    up_n   = 1'b1;
+                    down_n = 1'b1;
                     rest_n = rest_n - 6'(DEAD_ZONE);
                 end else if (drift < -8'(DEAD_ZONE)) begin
-                    down_n = 1'b1;
+                    up_n   = 1'b1;
                     rest_n = rest_n + 6'(DEAD_ZONE);
                 end
                 trim_n = rest_n;

@@ -28,9 +28,10 @@ module ilcm_acquire_tb;
     // Free-running core
     // ------------------------------------------------------------------------
     // phase is D16's lead on REF in D16 periods. A fractional frequency error
-    // e adds e a reference period, 4 e a CK4 cycle. The samplers read the
-    // phase with a little noise, which rocks them across a boundary when the
-    // phase rests on one.
+    // e adds e a reference period, 4 e a CK4 cycle, and a code above the null
+    // is a slower core, as on the circuit. The samplers read the phase with a
+    // little noise, which rocks them across a boundary when the phase rests
+    // on one.
     real phase;
     real code_step;                          // fractional frequency a code
     real null_code;
@@ -45,7 +46,7 @@ module ilcm_acquire_tb;
 
     always @(posedge ck4) begin
         real seen;
-        phase = wrap(phase + 4.0 * ($itor(code) - null_code) * code_step);
+        phase = wrap(phase + 4.0 * (null_code - $itor(code)) * code_step);
         seen  = wrap(phase + noise * ($itor($urandom(seed) % 2001) - 1000.0) / 1000.0);
         #1;
         bbi = seen < 0.5;
@@ -103,19 +104,19 @@ module ilcm_acquire_tb;
         #20 rst_n = 1'b1;
 
         // a band search leaves up to 1%, about 25 codes
-        acquire("25 codes slow", NOMINAL, 57.0, 0.10, 0.0, 32, 57, 3, 1400);
-        check_first("first load from 25 codes slow", 55, 59);
-        acquire("24 codes fast", NOMINAL, 8.0, 0.70, 0.0, 32, 8, 3, 1400);
-        check_first("first load from 24 codes fast", 6, 10);
-        acquire("8 codes slow", NOMINAL, 40.2, 0.30, 0.0, 32, 40, 3, 1400);
-        check_first("first load from 8 codes slow", 39, 41);
-        acquire("3 codes fast", NOMINAL, 28.8, 0.55, 0.0, 32, 29, 3, 1400);
-        acquire("one code slow", NOMINAL, 33.0, 0.20, 0.0, 32, 33, 2, 1200);
-        acquire("one code fast", NOMINAL, 30.9, 0.90, 0.0, 32, 31, 2, 1200);
+        acquire("25 codes fast", NOMINAL, 57.0, 0.10, 0.0, 32, 57, 3, 1400);
+        check_first("first load from 25 codes fast", 55, 59);
+        acquire("24 codes slow", NOMINAL, 8.0, 0.70, 0.0, 32, 8, 3, 1400);
+        check_first("first load from 24 codes slow", 6, 10);
+        acquire("8 codes fast", NOMINAL, 40.2, 0.30, 0.0, 32, 40, 3, 1400);
+        check_first("first load from 8 codes fast", 39, 41);
+        acquire("3 codes slow", NOMINAL, 28.8, 0.55, 0.0, 32, 29, 3, 1400);
+        acquire("one code fast", NOMINAL, 33.0, 0.20, 0.0, 32, 33, 2, 1200);
+        acquire("one code slow", NOMINAL, 30.9, 0.90, 0.0, 32, 31, 2, 1200);
 
         // the code's size spreads over bands and corners
-        acquire("small codes, 20 slow", LOW, 52.0, 0.40, 0.0, 32, 52, 4, 2000);
-        acquire("large codes, 20 fast", HIGH, 12.0, 0.05, 0.0, 32, 12, 4, 2000);
+        acquire("small codes, 20 fast", LOW, 52.0, 0.40, 0.0, 32, 52, 4, 2000);
+        acquire("large codes, 20 slow", HIGH, 12.0, 0.05, 0.0, 32, 12, 4, 2000);
 
         // at the null a pass sees no rotation and loads nothing
         acquire("at the null", NOMINAL, 32.0, 0.13, 0.0, 32, 32, 0, 300);

@@ -49,9 +49,10 @@ module ilcm_band_search_tb;
         end
     end
 
-    // Band b counts 256 (1 + step (b - centre)), step 1.1% a band.
+    // Band b counts 256 (1 - step (b - centre)), step 1.1% a band, so a
+    // higher band is a slower core as on the circuit.
     task automatic table_from(input real centre);
-        foreach (counts[b]) counts[b] = $rtoi(256.0 * (1.0 + 0.011 * (b - centre)) + 0.5);
+        foreach (counts[b]) counts[b] = $rtoi(256.0 * (1.0 - 0.011 * (b - centre)) + 0.5);
     endtask
 
     task automatic search(input string name, input int expected_band, input bit expected_rail,
@@ -92,17 +93,16 @@ module ilcm_band_search_tb;
         table_from(14.8); search("target at band 14.8", 15, 0, 4);
 
         // end bands: within two counts is reachable by the code, beyond is a rail
-        table_from(15.5); search("top band 0.55% slow", 15, 0, 4);
-        table_from(16.0); search("top band 1.1% slow", 15, 1, 4);
-        table_from(-0.5); search("bottom band 0.55% fast", 0, 0, 5);
-        table_from(-1.0); search("bottom band 1.1% fast", 0, 1, 5);
+        table_from(15.5); search("band 15, the slowest, 0.55% fast", 15, 0, 4);
+        table_from(16.0); search("band 15, the slowest, 1.1% fast", 15, 1, 4);
+        table_from(-0.5); search("band 0, the fastest, 0.55% slow", 0, 0, 5);
+        table_from(-1.0); search("band 0, the fastest, 1.1% slow", 0, 1, 5);
 
         // exact counts
-        foreach (counts[b]) counts[b] = 240 + 2 * b;
-        counts[9] = 258;
-        search("256 lies between bands 8 and 9", 8, 0, 4);
-        foreach (counts[b]) counts[b] = 200 + 5 * b;
-        search("band 11 at 255 against 12 at 260", 11, 0, 4);
+        foreach (counts[b]) counts[b] = 272 - 2 * b;
+        search("256 at band 8 against 254 at band 9", 8, 0, 4);
+        foreach (counts[b]) counts[b] = 315 - 5 * b;
+        search("band 12 at 255 against 11 at 260", 12, 0, 4);
 
         // a search stopped halfway starts again cleanly
         table_from(3.2);

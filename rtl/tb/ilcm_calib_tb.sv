@@ -50,8 +50,8 @@ module ilcm_calib_tb;
     // crossing is the tank crossing against the transfer's zero in ps, later
     // positive. The sampler reads it before the edge's own pulse corrects it
     // by beta, and the core drifts by drift_ps (fast positive) between edges.
-    // A higher code is a faster core by 1.33 ps of drift a period, reached
-    // through the DAC's 5.6 ns settling.
+    // A higher code is a slower core by 1.33 ps of drift a period, as on the
+    // circuit, reached through the DAC's 5.6 ns settling.
     localparam real DELTA_PS = 1.33;
     localparam real TRIM_PS  = 2.0;
 
@@ -96,7 +96,7 @@ module ilcm_calib_tb;
         bbq_raw = force_quadrant;
         if (!gate) crossing = crossing * (1.0 - beta);
         code_settled = code_settled + 0.51 * ($itor(code) - code_settled);
-        drift        = (code_settled - null_code) * DELTA_PS;
+        drift        = (null_code - code_settled) * DELTA_PS;
         crossing     = crossing - drift;
         edge_count++;
         #3.5;
@@ -157,7 +157,7 @@ module ilcm_calib_tb;
         noise_ps       = noise;
         code           = start_code;
         code_settled   = start_code;
-        crossing       = -($itor(start_code) - set_null) * DELTA_PS / set_beta;
+        crossing       = -(set_null - $itor(start_code)) * DELTA_PS / set_beta;
         gate_length    = 0;
         gates_one      = 0;
         gates_two      = 0;
@@ -177,7 +177,7 @@ module ilcm_calib_tb;
 
     // The trim at rest, where CKS meets the crossing that the pulses hold
     function automatic real rest_trim();
-        real rest = -(code_settled - null_code) * DELTA_PS * (1.0 - beta) / beta;
+        real rest = -(null_code - code_settled) * DELTA_PS * (1.0 - beta) / beta;
         return 32.0 + (rest - offset_ps) / TRIM_PS;
     endfunction
 
@@ -205,11 +205,11 @@ module ilcm_calib_tb;
         #20 rst_n = 1'b1;
 
         // offsets and beta over the corners, starts within two codes
-        calibrate("tt, beta 0.20, offset 3.4 ps",   0.20,  3.4, 40.3, 40, 40);
-        calibrate("ss, beta 0.12, offset 24 ps",    0.12, 24.0, 23.6, 22, 24);
-        calibrate("ff, beta 0.30, offset -4.2 ps",  0.30, -4.2, 50.8, 52, 51);
-        calibrate("beta 0.15, two codes fast",      0.15, 10.0, 33.2, 35, 33);
-        calibrate("beta 0.10, offset 20 ps, slow",  0.10, 20.0, 18.7, 18, 19);
+        calibrate("tt, beta 0.20, offset 3.4 ps",   0.20,  3.4, 39.7, 40, 40);
+        calibrate("ss, beta 0.12, offset 24 ps",    0.12, 24.0, 20.4, 22, 20);
+        calibrate("ff, beta 0.30, offset -4.2 ps",  0.30, -4.2, 53.2, 52, 53);
+        calibrate("beta 0.15, two codes fast",      0.15, 10.0, 36.8, 35, 37);
+        calibrate("beta 0.10, offset 20 ps, slow",  0.10, 20.0, 17.3, 18, 17);
 
         // locked: no gates, the code holds, and the trim follows the rest
         gate_length = 0;
@@ -222,26 +222,26 @@ module ilcm_calib_tb;
 
         // a drift inside the dead zone moves only the trim
         trim_before = trim;
-        null_code   = null_code - 0.2;
+        null_code   = null_code + 0.2;
         cycles(3000);
         check("locked: 0.2 code of drift moves only the trim, earlier",
               lock && code_steps == steps_before && trim < trim_before);
 
-        // a drift past the dead zone steps the code once, downwards
-        null_code = null_code - 0.7;
+        // a drift past the dead zone steps the code once, upwards
+        null_code = null_code + 0.7;
         cycles(4000);
-        check("locked: 0.9 code of drift steps the code down once",
+        check("locked: 0.9 code of drift steps the code up once",
               lock && code_steps == steps_before + 1 && code == 18);
 
         // hold freezes the trim and the code
         freeze      = 1'b1;
         trim_before = trim;
-        null_code   = null_code - 2.0;
+        null_code   = null_code + 2.0;
         cycles(2000);
         check("hold: trim and code frozen, lock kept",
               lock && trim == trim_before && code == 18 && !gate);
         freeze    = 1'b0;
-        null_code = null_code + 2.0;
+        null_code = null_code - 2.0;
         cycles(2000);
 
         // BBQ high for 15 decisions is noise, for 16 it is a slip

@@ -55,7 +55,7 @@ following table.
 |---|---|
 | corner | name of the corner |
 | fref_hz | the corner's nominal reference |
-| tune B C F | free-running frequency at band B and code C, repeated. Every band must reach codes 0 and 63, and F must rise with C. |
+| tune B C F | free-running frequency at band B and code C, repeated. Every band must reach codes 0 and 63, and F must fall as C rises, as on the circuit. |
 | dac_tau_ns | settling time constant of the DAC and knob after a one-code step |
 | inj_code | code at which the transfer was fitted |
 | inj_c_rad, inj_a_rad, inj_theta0_rad | transfer c + A sin 2(theta - theta0) |
@@ -74,7 +74,7 @@ following table.
 
 The noise keys are optional as a group. An unknown key, a missing key, a
 number that does not parse, a repeated scalar, a part of the noise group or
-a tuning table that does not rise with the code stops the reader with the
+a tuning table that does not fall as the code rises stops the reader with the
 file, line and key.
 
 ## 3. Commands
@@ -130,11 +130,12 @@ DAC's white frequency noise as a phase random walk, the edge noise to each
 pulse and the buffer's to the lane. The 1/f^3 part is left out of the
 seeded runs.
 
-## 6. Results on the made-up files
+## 6. Results on the test files
 
-The files in `tests/cases/model/` are made-up test inputs written by
-`make_params.sh`, not bench results. Their transfers are given in the
-following table.
+The files in `tests/cases/model/` are test inputs, not model bench
+results. typical, slow and fast are made up by `make_params.sh`, with the
+circuit's sense: band 0 is the fastest band and a higher code a slower
+core. Their transfers are given in the following table.
 
 | File | beta | c/A | pd_offset | code step | lock range, smaller side |
 |---|---|---|---|---|---|
@@ -142,33 +143,43 @@ following table.
 | slow | 0.120 | 0.30 | 24 ps | 0.033% | 0.0438% |
 | fast | 0.250 | -0.30 | -5 ps | 0.045% | 0.0912% |
 
-The cold starts with the repository's logic at divider state 0 are given
-in the following table (`ilcm_model FILE cold --fref-hz F`, model,
-noiseless). The band search never switches the bank while it counts, so
-it reports band 0 or 15 and most starts end in the error state
-(`doc/notes/model-band-search.md`).
+osc_tt, osc_ss and osc_ff carry the oscillator bench's tuning at tt, ss
+and ff (benches/osc.sh, schematic), written from its log by
+`make_osc_params.sh`, and every other line of typical. So their cold
+starts test ilcm_ctrl against the circuit's own bands and codes, and
+their noise, divider and injection figures are typical's.
+
+The cold starts at divider state 0 are given in the following table
+(`ilcm_model FILE cold --fref-hz F`, model, noiseless, LOCK time from
+reset release with band, code and trim at LOCK).
 
 | File | 243.75 MHz | 250 MHz | 256.25 MHz |
 |---|---|---|---|
-| typical | error at 23.0 us | LOCK at 42.6 us, band 7 code 42 trim 30 | error at 17.8 us |
-| slow | LOCK at 38.1 us, band 7 code 58 trim 15 | error at 18.2 us | error at 17.8 us |
-| fast | error at 23.0 us | error at 22.4 us | error at 21.9 us |
+| typical | 36.2 us, 10 33 29 | 37.1 us, 8 22 30 | 26.9 us, 5 42 27 |
+| slow | 37.4 us, 7 38 20 | 40.0 us, 5 26 21 | 35.6 us, 3 16 23 |
+| fast | 40.0 us, 13 28 35 | 31.6 us, 11 19 36 | 30.7 us, 8 35 35 |
+| osc_tt | 35.6 us, 9 23 31 | 32.9 us, 6 38 29 | 33.7 us, 4 34 31 |
+| osc_ss | 35.5 us, 4 15 32 | 35.1 us, 2 17 31 | 44.0 us, 0 26 31 |
+| osc_ff | 30.3 us, 15 36 33 | 36.6 us, 12 37 30 | 28.5 us, 10 24 31 |
 
-`figures` on the same files found 64 (typical), 64 (slow) and 96 (fast)
-of the 96 cold starts without LOCK, so lock_us reads 200 and the command
-fails. The figures that do not depend on the cold start are given in the
-following table (model).
+`figures` on each file is given in the following table (model). lock_us
+is the worst of 96 starts (3 references, 32 divider states), and every
+start locked.
 
-| File | rj_ps | osc | inj | dac | buf | div_margin_pct | tie_pp_ps | track_bw_mhz |
-|---|---|---|---|---|---|---|---|---|
-| typical | 0.125 | 0.085 | 0.049 | 0.049 | 0.060 | 54.87 | 0.471 | 0.138 |
-| slow | 0.146 | 0.112 | 0.038 | 0.063 | 0.060 | 31.61 | not run | not run |
-| fast | 0.120 | 0.076 | 0.056 | 0.044 | 0.060 | 67.57 | not run | not run |
+| File | lock_us | at | rj_ps | osc | inj | dac | buf | div_margin_pct | tie_pp_ps | track_bw_mhz |
+|---|---|---|---|---|---|---|---|---|---|---|
+| typical | 40.94 | 250 MHz, state 8 | 0.125 | 0.085 | 0.049 | 0.049 | 0.060 | 54.81 | 0.435 | 0.158 |
+| slow | 41.65 | 250 MHz, state 17 | 0.146 | 0.112 | 0.038 | 0.063 | 0.060 | 31.56 | 0.900 | 0.138 |
+| fast | 41.71 | 243.75 MHz, state 19 | 0.120 | 0.076 | 0.056 | 0.044 | 0.060 | 67.48 | 0.107 | 0.271 |
+| osc_tt | 35.59 | 243.75 MHz, state 0 | as typical | | | | | 55.70 | 1.133 | 0.166 |
+| osc_ss | 45.39 | 256.25 MHz, state 3 | as typical | | | | | 64.49 | 0.164 | 0.166 |
+| osc_ff | 36.83 | 250 MHz, state 5 | as typical | | | | | 47.65 | 0.522 | 0.157 |
 
-With the bank loaded on every search cycle in a copy of the logic, all
-288 starts of the three files (3 references, 32 states) lock, in 26.8 to
-41.8 us, and 255 of them take longer than 31.8 us
-(`doc/notes/model-acquisition-time.md`).
+Most starts take longer than the 31.8 us start-up budget because
+acquisition waits 256 quiet CK4 cycles (4.1 us) before it ends
+(`doc/notes/model-acquisition-time.md`). At ss on 256.25 MHz, where 16
+fref lies in band 0, the band search also needs a fifth window on band 0,
+so that start passes the 40 us row.
 
 ## 7. Tests
 
@@ -186,9 +197,12 @@ With the bank loaded on every search cycle in a copy of the logic, all
 | reference_stops_returns_and_jumps | edge times through a stop, a return at 243.75 MHz and a 10 ps jump |
 | jitter_*, *_noise_* | the shares add in power, the low-pass and high-pass against closed forms, and seeded noise against the discrete lock's variance within 5% |
 | cold_start_locks_at_* | every made-up file at 243.75, 250 and 256.25 MHz reaches LOCK within 31.8 us |
+| cold_start_on_the_circuit_tuning_locks_at_* | osc_tt, osc_ss and osc_ff at 250, 256.25 and 243.75 MHz reach LOCK and FLAGS.CALERR stays clear |
+| cold_start_on_the_circuit_tuning_within_40_us | the same starts reach LOCK within the 40 us row |
 | lor_clears_lock_when_the_reference_stops | LOCK and INJEN fall with LOR within 12 D64 periods |
 | reference_returns_at_another_frequency_and_relocks | a stop of 2 us at 243.75 MHz and a return at 250 MHz relock within 31.8 us |
 
-With the repository's logic the three cold-start tests and the return
-test fail, for the reason of section 6. The whole suite takes about 0.4 s
-of CPU.
+The three cold-start tests on the made-up files, the return test and the
+40 us test on the circuit's tuning fail on the start-up times of section 6
+and are listed misses (`model/tests/misses.txt`). The whole suite takes
+about 0.2 s of CPU.
