@@ -134,13 +134,13 @@ They read 0, and writes to them are ignored.
      - 3:0
      - RO
      - 0
-     - Bank code in use. Band 0 is the lowest frequency.
+     - Bank code in use. Band 0 is the highest frequency.
    * - CODES
      - CODE
      - 9:4
      - RO
      - 0
-     - DAC code in use. A higher code gives a higher frequency.
+     - DAC code in use. A higher code gives a lower frequency.
    * - CODES
      - TRIM
      - 15:10
