@@ -410,7 +410,7 @@ The findings and their fixes are listed in the following table.
        so that BBI must change. ``rtl/tb/ilcm_track_tb.sv`` checks the
        filter's exact codes.
    * - F17
-     - ilcm_ctrl took a higher BAND or CODE as faster, but both lower the
+     - ilcm_ctrl took higher BAND or CODE as faster; both lower the
        frequency, so every cold start ended in CALERR.
      - Serious
      - Search, acquisition and calibration follow the circuit's sense.
