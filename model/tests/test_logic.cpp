@@ -21,7 +21,8 @@ constexpr double lock_budget = 31.8e-6;
 constexpr double spec_lock_time = 40e-6;
 constexpr double cold_limit  = 200e-6;
 
-Params made_up(const std::string& name)
+// A parameter file of tests/cases/model by name
+Params case_file(const std::string& name)
 {
     return read_params(cases_dir() + "/" + name + ".params");
 }
@@ -35,7 +36,7 @@ constexpr std::uint32_t flags_calerr = 1u << 2;
 // must come without CALERR ever set.
 void cold_start_on_circuit_tuning(const std::string& corner, double fref)
 {
-    Chip chip(made_up("osc_" + corner), fref, RunOptions{});
+    Chip chip(case_file("osc_" + corner), fref, RunOptions{});
     const ColdResult result = chip.cold_start(cold_limit, {});
     const bool calerr = (chip.sim().apb_read(flags_address) & flags_calerr) != 0;
     if (result.locked && !calerr)
@@ -56,7 +57,7 @@ void cold_starts_lock(double fref)
 {
     std::string misses;
     for (const char* name : {"typical", "slow", "fast"}) {
-        Chip chip(made_up(name), fref, RunOptions{});
+        Chip chip(case_file(name), fref, RunOptions{});
         const ColdResult result = chip.cold_start(cold_limit, {});
         char line[96];
         if (!result.locked)
@@ -124,7 +125,7 @@ TEST_CASE(cold_start_on_the_circuit_tuning_within_40_us)
     std::string misses;
     for (const auto& [corner, fref] : {std::pair<const char*, double>{"tt", 250e6},
                                        {"ss", 256.25e6}, {"ff", 243.75e6}}) {
-        Chip chip(made_up(std::string("osc_") + corner), fref, RunOptions{});
+        Chip chip(case_file(std::string("osc_") + corner), fref, RunOptions{});
         const ColdResult result = chip.cold_start(cold_limit, {});
         if (result.locked && result.lock_time <= spec_lock_time)
             continue;
@@ -143,7 +144,7 @@ TEST_CASE(cold_start_on_the_circuit_tuning_within_40_us)
 // ------------------------------------------------------------------------
 TEST_CASE(lor_clears_lock_when_the_reference_stops)
 {
-    const Params params = made_up("typical");
+    const Params params = case_file("typical");
     Chip chip(params, params.fref_hz, RunOptions{});
     lock_at(chip);
 
@@ -168,7 +169,7 @@ TEST_CASE(lor_clears_lock_when_the_reference_stops)
 
 TEST_CASE(reference_returns_at_another_frequency_and_relocks)
 {
-    const Params params = made_up("typical");
+    const Params params = case_file("typical");
     Chip chip(params, 243.75e6, RunOptions{});
     lock_at(chip);
 
