@@ -146,8 +146,10 @@ They read 0, and writes to them are ignored.
      - 15:10
      - RO
      - 0
-     - CKS delay trim in use, about 2 ps a step. Code 32 gives no shift,
-       and a higher code moves CKS later.
+     - CKS delay trim in use. The trim is not built yet, so TRIM moves
+       nothing, calibration cannot succeed and a cold start ends with
+       CALERR set. As designed it is about 2 ps a step, code 32 gives no
+       shift, and a higher code moves CKS later.
    * - FREERUN
      - BAND
      - 3:0

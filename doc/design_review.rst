@@ -415,6 +415,12 @@ The findings and their fixes are listed in the following table.
      - Serious
      - Search, acquisition and calibration follow the circuit's sense.
      - Model cold starts on the oscillator bench's tuning, tt, ss, ff.
+   * - F18
+     - The documents gave lock times with a working trim; TRIM is not
+       built, so every cold start ends in CALERR.
+     - Minor
+     - The register map, pending and model document say so.
+     - The CODES.TRIM row, pending lock_time and detector_trim.
 
 5. Review of the revised plan
 =============================

@@ -149,6 +149,9 @@ and ff (benches/osc.sh, schematic), written from its log by
 starts test ilcm_ctrl against the circuit's own bands and codes, and
 their noise, divider and injection figures are typical's.
 
+These starts apply the CKS trim at trim_step_ps. The trim is not built,
+so on the circuit as it stands calibration rails and no start locks.
+
 The cold starts at divider state 0 are given in the following table
 (`ilcm_model FILE cold --fref-hz F`, model, noiseless, LOCK time from
 reset release with band, code and trim at LOCK).
